@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan for keeperslice was given to reviewers who had no part in it, and each row below is a fault they could show on it, with the fix that is now written into the architecture. The last row comes from a second reading of the plan, in which the cases were worked out by reading alone and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 14 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR1
+     - At tt with a 5 fF load the precharge arc of dom_ao21 takes 150 to 200 ps and the evaluate arc 77 ps, so a picker that takes the worst arc picks precharge. A variant with the whole evaluate path at high Vth then slows the carry arc by 35%, yet its score rises by only 1.7% and it wins.
+     - high
+     - The critical arc of a domino cell is its worst evaluate arc, and the penalty is measured against the rule-based fast cell. The precharge arc has a bound of its own and must finish within 1 ns at ss (the architecture, section The Vth assigner).
+     - The picker test with the precharge arc largest, and the assigner's table for dom_ao21 with evaluate and precharge arcs listed apart.
+     - Open. It waits for the assigner, which is not built yet.
+   * - DR2
+     - The keeper_hold bench held every input low, where the stack effect keeps leakage very low. dom_and2 mixed then holds X at 99.3%, and still at 99.2% with the keeper gate moved to CLK, against the specification's 95% limit. The planted keeper fault would therefore survive.
+     - high
+     - The bench takes the lowest X over all input states that leave X high, the worst being one series device off. The fault is named as the keeper gate moved from Y to CLK in dom_ao21_1_fast, which lets X fall to 5 to 19%.
+     - The spec:keeper_hold row of signoff and the fault entry planted on it.
+     - Open. It waits for the first domino cells, the keeper_hold bench and the fault patch.
+   * - DR3
+     - The CI budget summed to 57 of the 60 minutes and had no row for the report's ngspice runs. A 256-vector energy run on the 430-device adder took 74 to 274 s, 256 operating points took 62 s, and each ngspice process spent another 7.3 s loading models.
+     - high
+     - Each CI job has a row in doc/ci_budget.md with its measured time. The full report runs go to ``make report`` outside CI, and CI runs a 16-vector slice as the cross-check. A fault's build remakes only what its patch touches.
+     - doc/ci_budget.md with measured times, and the CI wall time on 2 cores.
+     - Addressed for what is built. doc/ci_budget.md holds the measured CI times. The report split and the fault builds wait for the comparison and the first faults.
+   * - DR4
+     - An nfet_01v8 at W = 0.36 um and L = 0.15 um stops ngspice with "could not find a valid modelname". Asked for 0.36 um, gencell draws 0.42 um and returns success, so LVS fails on size and the variant netlists do not simulate.
+     - medium
+     - No device is narrower than 0.42 um. The table reader rejects a smaller W, and the generator compares each drawn W, L and finger count with the table and stops on a difference.
+     - tests/table.test (a W just below 0.42 um) and tests/gencell.test (a clamped device).
+     - Addressed. The table reader rejects W below 0.42 um, and the generator stops when gencell draws a W, L or finger count other than the table's.
+   * - DR5
+     - A mixed n stack with nfet_01v8 over nfet_01v8_lvt on 0.21 um of shared diffusion fails lvtn.3a, lvtn.3b and poly.7. An lvt footer under an hvt precharge at the proposed heights, with the n-diffusion top at 1.65 um and the p-diffusion bottom at 2.17 um, fails lvtn.9, which asks for 0.74 um between the gates.
+     - medium
+     - The cell table puts devices in diffusion groups with one Vth per group, as the stack rule of the mixed-Vth paper asks, and the implant spacing is drawn at each break. The n-diffusion top is at most 1.43 um under hvt pfets. Variant netlists carry the diffusion of each break. The longer diffusion raised droop from 3.5% to 5.1%, which is still inside the 10% limit.
+     - signoff's DRC on a probe layout with both rules at the template's limits (tests/cases/probe_vth.tcl), tests/probes.test with its two tighter variants, and the DRC of dom_ao21_1_mixed.
+     - Template part addressed. tests/cases/probe_vth.tcl puts an lvt nfet at the 1.43 um n-diffusion top under an hvt pfet at the 2.17 um p-diffusion bottom, and changes Vth inside an n stack across 0.415 um of diffusion. signoff's DRC passes on it, while two variants 5 nm tighter fail lvtn.9 and lvtn.3b (tests/cases/probe_vth_lvtn9.tcl and probe_vth_lvtn3b.tcl), and tests/probes.test runs those two. The variant netlists and the DRC of dom_ao21_1_mixed are open until the assigner and the domino cells exist.
+   * - DR6
+     - Pins at y = 0.34k sit exactly halfway between the met1 tracks of the hd platform, which lie at 0.17 + 0.34k, and the grid positions at 0.34 and 3.74 um overlap the rails. Pins on a 0.34 um grid in x drift against the 0.46 um site.
+     - medium
+     - Pin centres are at x = 0.23 + 0.46k and y = 0.17 + 0.34k, with y from 0.51 to 3.57 um.
+     - tests/pins.test, and the routed block.
+     - Generator part addressed. The generator puts pin centres on this grid and checks them, and tests/pins.test runs that check. The routed block is open and waits for the block flow.
+   * - DR7
+     - ``tapcell -distance 28`` gives a 55.7 um pitch within a row and leaves odd rows shorter than 56 um without a tap. Magic's default LEF has no SYMMETRY X on the tap master, and flipped rows then get no taps at all.
+     - high
+     - Taps are placed with ``tapcell -distance 14``. The LEF of each row cell carries CLASS CORE, SITE ks12t and SYMMETRY X Y. The flow stops if a row has no tap, and ``signoff run --early`` judges the taps of the placed block.
+     - The row check in block/flow.tcl, the placement tap check of ``signoff run --early``, and the routed DRC.
+     - LEF part addressed. Magic's ``lef write`` gives the LEF of every row cell built so far (inv_1 and tap_1) CLASS CORE, SITE ks12t and SYMMETRY X Y, and signoff's lef check passes on both. The tap distance, the row check and the early run are open until the routed block exists.
+   * - DR8
+     - The first routed block needs dom_or2, buf_4, conb_1 and fill_1, which are drawn only after the block has to route. Without fillers a one-site gap breaks the n-well spacing.
+     - medium
+     - The first block uses the central cells alone. p comes from a dom_ao21 with A1 = A2 = a and B1 = b, CLK comes from a port, inv_1 drives an extra output, and tap_1 fills the gaps.
+     - signoff's routed check on the central block.
+     - Open. It waits for dom_ao21 and the block flow.
+   * - DR9
+     - A DEF of the tiled macro that holds only the placement gives OpenRCX no wires. OpenSTA then misses about 1.4 fF of met2 strap on each carry, which is about 57 ps over the 8 stages.
+     - medium
+     - The tiler writes each wire it draws into the DEF as a routed net. The critical path is cross-checked against ngspice on the extracted macro and must agree within 10%.
+     - The critical-path cross-check of the comparison report.
+     - Open. It waits for the tiler and the report.
+   * - DR10
+     - With the carry at the bottom of the A1-A2 stack, each propagate cycle shares charge with X, which droops by 4.7% at ss and 100 C. The carry arc takes 155 ps against 145 ps with the carry on top.
+     - low
+     - A2 is the top device, next to X, and takes the carry.
+     - The charge_share bench, and the carry arc in the assigner's results.
+     - Open. It waits for dom_ao21, its charge_share bench and the assigner.
+   * - DR11
+     - The cell list gave dom_ao21 9 devices while the assigner counted 6 plus 2. A secondary precharge doubles the enumeration to 128 variants.
+     - low
+     - dom_ao21 has 8 devices, or 9 with a secondary precharge, and the cell list and the assigner section of the architecture both say so.
+     - The variant count in the assigner's study of dom_ao21.
+     - Open. The architecture gives the same count in both places, and the study waits for the assigner.
+   * - R2-1
+     - The assigner prunes on delay and leakage before it tests the margins, and can discard the only legal variants. Take two dom_and2 variants that differ only in the keeper (pfet_01v8 against pfet_01v8_hvt). The hvt keeper leaks less and opposes the pull-down less, so it wins on both scored figures and the dominance pruning of step 4 drops the standard keeper. Step 5 may then reject the hvt keeper for keeper hold or charge sharing, and the standard-keeper variant that would have passed is gone. In the same way the hvt precharge pfet always wins step 4, even where it misses the 1 ns precharge bound.
+     - high
+     - For when the assigner is built. Precharge time and the dynamic margins (keeper hold, evaluate, charge sharing) are measured while scoring, and a variant may drop another only if it is no worse in those as well. Failing variants are rejected before any pruning step.
+     - The assigner's pruner test, once the assigner exists. Until then the rule is carried by its row in signoff/pending.
+     - Open. The assigner is not built yet, and the case stands as a row of the project's pending list (signoff/pending) with the rule written into that row.

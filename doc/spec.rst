@@ -1,0 +1,177 @@
+keeperslice specification
+=========================
+
+keeperslice cells sit on one 12-track template so that any two row cells abut, and any cell can be flipped under a shared rail. This page gives every number that the layout and the checks rely on, each once, with the reason for it. The generator reads the template's numbers from ``template/ks12t.tcl``, and signoff reads the limits from ``signoff/keeperslice.limits.toml``. When a number here changes, those files change with it.
+
+Lengths are in um and heights are measured from the cell origin, which is the lower left corner.
+
+Template
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - item
+     - value
+     - reason
+   * - cell height
+     - 4.08
+     - 12 tracks of 0.34, the met1 pitch of the kit's own standard-cell platform
+   * - site ``ks12t``
+     - 0.46 x 4.08
+     - the li1 and met1 column pitch in x; CLASS CORE, SYMMETRY X Y
+   * - cell width
+     - whole sites
+     - any two cells then abut on the site grid
+   * - VGND and VPWR rails
+     - met1, 0.48 wide, centred on y = 0 and y = 4.08
+     - rows share rails when every other row is flipped; li1 0.17 wide under each rail, with mcon at x = 0.23 + 0.46k
+   * - n-diffusion top
+     - at most 1.43
+     - an lvt nfet under an hvt pfet needs 0.74 between the gates (lvtn.9), counted from the p-diffusion bottom
+   * - p-diffusion bottom
+     - at least 2.17
+     - n-well enclosure of p-diffusion is 0.18
+   * - n-well
+     - y from 1.99 to 4.27, x from 0.19 left of the cell to 0.19 right of it
+     - 0.19 past the top edge, as the kit's cells do. The side overhang is needed in tap_1, where the n-tap (0.17 wide in a 0.46 cell) needs 0.18 of n-well enclosure
+   * - nsdm, psdm
+     - nsdm from -0.19 to 1.99, psdm from 1.99 to 4.27, across the cell width
+     - drawn as one band each in every cell, so abutment never makes a thin implant slot
+   * - tap_1 implants
+     - psdm from 0.19 to 2.37, nsdm from 2.37 to 3.89, across the tap's width
+     - the tap's nsdm must keep 0.38 (nsdm.1) from the nsdm of the cell beside it, which ends at 1.99; both bands stay 0.19 inside the rails so that the overhang of a flipped row's implants meets them edge to edge
+   * - areaid.standardc (81/4)
+     - the whole cell boundary, on every cell
+     - written by Magic from the cell property MASKHINTS_STDCELL
+   * - edge keep-out
+     - diffusion 0.135, poly 0.105, li1 0.085 (rails aside)
+     - half the spacing rules (0.27, 0.21, 0.17), so a cell abuts without knowing its neighbour
+   * - pin centres
+     - x = 0.23 + 0.46k, y = 0.17 + 0.34k, y from 0.51 to 3.57
+     - the met1 and li1 track grid of sky130_fd_sc_hd's platform; the tracks at 0.17 and 3.91 lie under the rails
+   * - pins
+     - li1, 0.17 square at least
+     -
+   * - taps
+     - none in logic cells; tap_1 placed by ``tapcell -distance 14``
+     - taps then stand 27.6 apart in a row and alternate rows are offset, so every point of a well is within 15 of a tap of that well, which is signoff's ``tap_distance_um`` for sky130
+
+Vth implants
+------------
+
+Magic draws lvtn and hvtp around each lvt or hvt gate. One diffusion group holds one Vth, and the spacings below apply wherever the Vth changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - rule
+     - value
+     - meaning for a cell
+   * - lvtn.3a
+     - 0.36
+     - from an lvt gate to any other non-lvt gate
+   * - lvtn.3b
+     - 0.415
+     - of diffusion between an lvt gate and a non-lvt gate that share diffusion (a Vth change inside a stack)
+   * - lvtn.9
+     - 0.74
+     - from an lvt gate to an hvt gate, which sets the n-diffusion top above
+   * - hvtp.4
+     - 0.36
+     - from an hvt pfet gate to any other pfet gate
+
+These numbers were fixed on a probe layout (``tests/cases/probe_vth.tcl``) that holds an lvt nfet with its diffusion top at 1.43 under an hvt pfet with its diffusion bottom at 2.17, and an nfet_01v8_lvt over an nfet_01v8 in one stack with 0.415 of diffusion between their gates. signoff's DRC (the kit's KLayout deck and Magic's full rules) finds no violation on it. Two copies, each 5 nm past one limit, fail exactly one rule each: n-diffusion top at 1.435 fails lvtn.9, and 0.41 of diffusion across the Vth change fails lvtn.3b. ``tests/probes.test`` runs all three.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - role
+     - device
+     - L
+   * - critical arc, n
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 0.15
+   * - critical arc, p
+     - sky130_fd_pr__pfet_01v8
+     - 0.15
+   * - elsewhere, n
+     - sky130_fd_pr__nfet_01v8
+     - 0.15
+   * - elsewhere, p
+     - sky130_fd_pr__pfet_01v8_hvt
+     - 0.15
+   * - optional low-Vth p
+     - sky130_fd_pr__pfet_01v8_lvt
+     - 0.35
+
+W is at least 0.42 for every device. Neither nfet_01v8 nor nfet_01v8_lvt has a model bin below 0.42 at L = 0.15, so ngspice stops on a smaller device, and the kit's generator silently draws 0.42 when it is asked for less. The table reader rejects a smaller W, and the generator stops when gencell draws a W, L or finger count other than the table's.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD (V)
+     - temperature (C)
+   * - tt_025C_1v80
+     - tt
+     - 1.80
+     - 25
+   * - ss_100C_1v60
+     - ss
+     - 1.60
+     - 100
+   * - ff_100C_1v95
+     - ff
+     - 1.95
+     - 100
+
+Every cell is judged at every corner. The fast corner at 100 C is where leakage is highest, so the keeper is judged there.
+
+Dynamic margins
+---------------
+
+These rows bind every domino cell after extraction. The stretch row is printed and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 14 36
+
+   * - row
+     - what is measured
+     - limit
+     - where
+   * - keeper_hold
+     - lowest dynamic-node voltage over 100 us with CLK stopped high, over every input state that leaves the node high
+     - at least 95% of VDD
+     - ff_100C_1v95
+   * - evaluate
+     - time from the input edge until the dynamic node falls to 10% of VDD through the weakest single pull-down path, against the keeper
+     - at most 500 ps
+     - ss_100C_1v60, at -40 C and 100 C
+   * - charge_share
+     - droop of the dynamic node of dom_ao21 in the worst charge-sharing sequence
+     - at most 10% of VDD
+     - every corner
+   * - min_supply
+     - outputs that differ from the Verilog function at 1.40 V with a 5 ns evaluate phase
+     - none
+     - every corner, at -40 C and 100 C
+   * - min_supply_stretch
+     - the same at 1.28 V, the lowest supply of the kit's own characterisation
+     - none (not binding)
+     - every corner, at -40 C and 100 C
+
+Sign-off bars
+-------------
+
+signoff's own bars hold unchanged. Among them, a Liberty delay or slew must lie within 5% or 2 ps of ngspice, committed Liberty figures within 1% or 0.5 ps of rebuilt ones, and every cell within 15 um of a tap of the same well.

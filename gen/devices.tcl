@@ -1,0 +1,111 @@
+# Devices: the kit's gencell generators, placed and abutted by diffusion group
+
+namespace eval ks {
+    # gate edge to contact edge, and contact width, as the kit's generator draws them
+    variable gate_to_contact 0.06
+    variable contact 0.17
+}
+
+# One device through magic::gencell, its origin (gate centre) at x y
+proc ks::draw_device {name entry x y} {
+    set model [dict get $entry device]
+    set asked [dict create w [dict get $entry w] l [dict get $entry l] nf [dict get $entry nf]]
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name w [dict get $asked w] l [dict get $asked l] \
+        nf [dict get $asked nf] m 1 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 \
+        full_metal 0 diffcov 100 polycov 100
+    set celldef [instance list celldef $name]
+    if {$celldef eq ""} {
+        error "device $name: gencell drew nothing for $model"
+    }
+    set drawn [cellname list property $celldef parameters]
+    foreach key {w l nf} {
+        set want [dict get $asked $key]
+        set got [dict get $drawn $key]
+        if {abs($want - $got) > 1e-6} {
+            error "device $name: gencell drew $key $got for $model where the table asks $want"
+        }
+    }
+    select cell $name
+    delete
+    select clear
+    box values 0 0 0 0
+    getcell $celldef child 0 0 parent [ks::i $x] [ks::i $y]
+    select clear
+    return $celldef
+}
+
+# Contact-column pitch terms for one device
+proc ks::half_pitch {l} {
+    variable gate_to_contact
+    variable contact
+    return [expr {$l / 2.0 + $gate_to_contact + $contact / 2.0}]
+}
+
+# Place a diffusion group. Devices are abutted so that neighbours share a
+# contact column, and each device is turned so the shared column carries one net.
+# Returns a dict with the contact columns and gate columns drawn.
+proc ks::place_group {template table group} {
+    set entry [dict get $table groups $group]
+    set order [dict get $entry order]
+    set devices [dict get $table devices]
+    set x [dict get $entry x]
+    set first [dict get $devices [lindex $order 0]]
+    set type [dict get $first type]
+    if {[dict exists $entry left]} {
+        set left [dict get $entry left]
+    } elseif {[llength $order] > 1} {
+        set next [dict get $devices [lindex $order 1]]
+        set shared [list [dict get $next d] [dict get $next s]]
+        set left [expr {[dict get $first d] in $shared ? [dict get $first s] : [dict get $first d]}]
+    } else {
+        set left [dict get $first s]
+    }
+    set columns {}
+    set gates {}
+    set net $left
+    foreach device $order {
+        set info [dict get $devices $device]
+        if {[dict get $info type] ne $type} {
+            error "group $group mixes n and p devices"
+        }
+        set d [dict get $info d]
+        set s [dict get $info s]
+        if {$net eq $s} {
+            set other $d
+        } elseif {$net eq $d} {
+            set other $s
+        } else {
+            error "group $group: device $device has neither terminal on shared net $net"
+        }
+        set w [dict get $info w]
+        set l [dict get $info l]
+        set nf [dict get $info nf]
+        if {$type eq "n"} {
+            set top [expr {[dict exists $entry y] ? [dict get $entry y] : [dict get $template ndiff_top]}]
+            set y1 [expr {$top - $w}]
+            set y2 $top
+        } else {
+            set bottom [expr {[dict exists $entry y] ? [dict get $entry y] : [dict get $template pdiff_bottom]}]
+            set y1 $bottom
+            set y2 [expr {$bottom + $w}]
+        }
+        set step [ks::half_pitch $l]
+        set centre [expr {$x + $nf * $step}]
+        ks::draw_device $device $info $centre [expr {($y1 + $y2) / 2.0}]
+        lappend columns [list $x $y1 $y2 $net]
+        set finger_net $net
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set gate_x [expr {$x + (2 * $finger + 1) * $step}]
+            lappend gates [list $gate_x $y1 $y2 [dict get $info g] $l $device]
+            set finger_net [expr {$finger_net eq $net ? $other : $net}]
+            if {$finger < $nf - 1} {
+                lappend columns [list [expr {$gate_x + $step}] $y1 $y2 $finger_net]
+            }
+        }
+        set x [expr {$x + 2 * $nf * $step}]
+        set net $finger_net
+    }
+    lappend columns [list $x $y1 $y2 $net]
+    return [dict create type $type columns $columns gates $gates]
+}

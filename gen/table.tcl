@@ -1,0 +1,201 @@
+# Cell-table and template readers (plain Tcl, no Magic needed)
+
+namespace eval ks {
+    variable devices {
+        sky130_fd_pr__nfet_01v8     {type n l 0.15}
+        sky130_fd_pr__nfet_01v8_lvt {type n l 0.15}
+        sky130_fd_pr__pfet_01v8     {type p l 0.15}
+        sky130_fd_pr__pfet_01v8_hvt {type p l 0.15}
+        sky130_fd_pr__pfet_01v8_lvt {type p l 0.35}
+    }
+    variable kinds {domino static tap tie fill}
+    variable roles {precharge footer pulldown keeper out_p out_n free}
+    variable template_keys {
+        site site_width height track_pitch rail_width rail_li_width mcon_size
+        ndiff_top pdiff_bottom nwell nwell_side nsdm psdm tap_psdm tap_nsdm
+        pin_x0 pin_dx pin_y0 pin_dy pin_y_min pin_y_max pin_size
+        edge_diff edge_poly edge_li1 w_min tap_distance
+    }
+}
+
+# Evaluate a table file in a safe interpreter so that a garbled file can only
+# fail, never run commands or touch the filesystem.
+proc ks::load_dict {path what} {
+    if {![file isfile $path]} {
+        error "$what $path: no such file"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set sandbox [interp create -safe]
+    set failed [catch {$sandbox eval $text} value]
+    interp delete $sandbox
+    if {$failed} {
+        error "$what $path: cannot be read: $value"
+    }
+    if {[catch {dict size $value}] || [dict size $value] == 0} {
+        error "$what $path: does not evaluate to a dict"
+    }
+    return $value
+}
+
+proc ks::is_number {value} {
+    return [string is double -strict $value]
+}
+
+proc ks::read_template {path} {
+    variable template_keys
+    set template [ks::load_dict $path template]
+    foreach key $template_keys {
+        if {![dict exists $template $key]} {
+            error "template $path: missing key $key"
+        }
+        if {$key eq "site"} continue
+        foreach value [dict get $template $key] {
+            if {![ks::is_number $value]} {
+                error "template $path: $key is not numeric: [dict get $template $key]"
+            }
+        }
+    }
+    return $template
+}
+
+proc ks::read_table {path template} {
+    variable devices
+    variable kinds
+    variable roles
+    set table [ks::load_dict $path "cell table"]
+    foreach key {name kind ports sites} {
+        if {![dict exists $table $key]} {
+            error "cell table $path: missing key $key"
+        }
+    }
+    set name [dict get $table name]
+    if {[file rootname [file tail $path]] ne $name} {
+        error "cell table $path: name $name does not match the file"
+    }
+    if {[dict get $table kind] ni $kinds} {
+        error "cell table $path: kind [dict get $table kind] is not one of $kinds"
+    }
+    set sites [dict get $table sites]
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "cell table $path: sites must be a whole number of sites, got $sites"
+    }
+    if {![dict exists $table devices]} {
+        dict set table devices {}
+    }
+    if {[catch {dict size [dict get $table devices]}]} {
+        error "cell table $path: devices is not a dict"
+    }
+    set w_min [dict get $template w_min]
+    dict for {device entry} [dict get $table devices] {
+        if {[catch {dict size $entry}]} {
+            error "cell table $path: device $device is not a dict"
+        }
+        foreach key {role d g s b w l device group} {
+            if {![dict exists $entry $key]} {
+                error "cell table $path: device $device has no $key"
+            }
+        }
+        if {![dict exists $entry nf]} {
+            dict set entry nf 1
+        }
+        set model [dict get $entry device]
+        if {![dict exists $devices $model]} {
+            error "cell table $path: device $device uses unknown model $model"
+        }
+        if {[dict get $entry role] ni $roles} {
+            error "cell table $path: device $device has unknown role [dict get $entry role]"
+        }
+        foreach key {w l} {
+            if {![ks::is_number [dict get $entry $key]]} {
+                error "cell table $path: device $device $key is not a number"
+            }
+        }
+        set w [dict get $entry w]
+        if {$w < $w_min - 1e-9} {
+            error "cell table $path: device $device W $w um is below $w_min um"
+        }
+        if {abs($w * 200 - round($w * 200)) > 1e-6} {
+            error "cell table $path: device $device W $w um is off the 5 nm grid"
+        }
+        set l [dict get $entry l]
+        set rule_l [dict get $devices $model l]
+        if {$l < 0.15 - 1e-9 || ($rule_l == 0.15 && abs($l - 0.15) > 1e-9)} {
+            error "cell table $path: device $device L $l um breaks the device rule for $model"
+        }
+        set nf [dict get $entry nf]
+        if {![string is integer -strict $nf] || $nf < 1} {
+            error "cell table $path: device $device nf must be a whole number of fingers"
+        }
+        dict set entry type [dict get $devices $model type]
+        dict set table devices $device $entry
+    }
+    foreach key {groups gates wires pins} {
+        if {![dict exists $table $key]} {
+            dict set table $key {}
+        }
+        if {[catch {dict size [dict get $table $key]}]} {
+            error "cell table $path: $key is not a dict"
+        }
+    }
+    dict for {device entry} [dict get $table devices] {
+        set group [dict get $entry group]
+        if {![dict exists $table groups $group]} {
+            error "cell table $path: device $device is in group $group, which the table does not place"
+        }
+    }
+    dict for {group entry} [dict get $table groups] {
+        foreach key {x order} {
+            if {![dict exists $entry $key]} {
+                error "cell table $path: group $group has no $key"
+            }
+        }
+        set types {}
+        foreach device [dict get $entry order] {
+            if {![dict exists $table devices $device]} {
+                error "cell table $path: group $group orders unknown device $device"
+            }
+            if {[dict get $table devices $device group] ne $group} {
+                error "cell table $path: device $device is ordered in group $group but belongs to another"
+            }
+            lappend types [dict get $table devices $device type]
+            lappend models [dict get $table devices $device device]
+        }
+        if {[llength [lsort -unique $models]] > 1} {
+            error "cell table $path: group $group mixes models, and one diffusion group has one Vth"
+        }
+        unset models
+    }
+    dict for {pin position} [dict get $table pins] {
+        if {$pin ni [dict get $table ports]} {
+            error "cell table $path: pin $pin is not a port"
+        }
+        ks::check_pin $template $pin $position [expr {$sites * [dict get $template site_width]}]
+    }
+    return $table
+}
+
+# A pin centre must sit on the routing grid, inside the pin rows
+proc ks::check_pin {template pin position width} {
+    if {[llength $position] != 2 || ![ks::is_number [lindex $position 0]] \
+            || ![ks::is_number [lindex $position 1]]} {
+        error "pin $pin: position '$position' is not an x y pair"
+    }
+    lassign $position x y
+    set column [expr {($x - [dict get $template pin_x0]) / [dict get $template pin_dx]}]
+    set row [expr {($y - [dict get $template pin_y0]) / [dict get $template pin_dy]}]
+    if {abs($column - round($column)) > 1e-6 || $column < -1e-6} {
+        error "pin $pin: x $x um is off the pin grid"
+    }
+    if {abs($row - round($row)) > 1e-6} {
+        error "pin $pin: y $y um is off the pin grid"
+    }
+    if {$y < [dict get $template pin_y_min] - 1e-6 || $y > [dict get $template pin_y_max] + 1e-6} {
+        error "pin $pin: y $y um is outside the pin rows"
+    }
+    set half [expr {[dict get $template pin_size] / 2.0}]
+    if {$x + $half > $width - [dict get $template edge_li1] + 1e-6} {
+        error "pin $pin: x $x um is too close to the right edge of a $width um cell"
+    }
+}

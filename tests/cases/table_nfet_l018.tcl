@@ -1,0 +1,13 @@
+# table_nfet_l018: nfet with L 0.18, which breaks the device rule
+dict create \
+    name table_nfet_l018 \
+    kind static \
+    ports {A Y VGND VPWR} \
+    sites 3 \
+    devices {
+        MN {role free d Y g A s VGND b VGND w 0.42 l 0.18 nf 1 device sky130_fd_pr__nfet_01v8 group n1}
+    } \
+    groups {
+        n1 {x 0.47 order MN left VGND}
+    } \
+    pins {A {0.23 1.87} Y {1.15 1.87}}
