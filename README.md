@@ -32,5 +32,6 @@ make test     # tcltest unit tests, then signoff run signoff/keeperslice.toml
 | lef/ | site and cell LEF, written by the generator |
 | verilog/ | Verilog models |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| check/ | our own checks that signoff does not make, such as the template's edges in every built cell |
 | tests/ | tcltest files, `tests/cases/` for inputs we write, `tests/misses` for listed misses |
 | doc/ | specification, design review, CI budget |
