@@ -6,15 +6,24 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := inv_1 tap_1
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
+TYPICAL := tt_025C_1v80
 PROBES := probe_vth probe_vth_lvtn9 probe_vth_lvtn3b
 GEN := $(wildcard gen/*.tcl) template/ks12t.tcl
+CHAR := $(wildcard char/*.tcl) gen/table.tcl template/ks12t.tcl signoff/keeperslice.limits.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/keeperslice_site.lef
 PROBE_GDS := $(PROBES:%=build/probe/%.gds)
+RESULTS := $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%/results.tcl))
+LIBS := $(CORNERS:%=build/lib/keeperslice__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
-.PHONY: all cells views probes test unit signoff clean
+.PHONY: all cells char views probes test unit signoff clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
+.SECONDARY:
 
 all: views
 
@@ -22,9 +31,15 @@ cells: $(GDS) build/lef/keeperslice_site.lef
 
 probes: $(PROBE_GDS)
 
+char: $(LIBS) $(VERILOG)
+
 # Committed views are copies of the built ones; signoff's rebuilt check compares them
-views: cells
+views: cells char $(DATASHEETS)
 	cp $(BUILT_LEF) lef/
+	mkdir -p lib verilog doc/datasheets
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) $(DATASHEETS:%.md=%.png) doc/datasheets/
 
 # One Magic run per cell in its own folder, so make -j is safe. $(1) is the table,
 # $(2) the folder that receives the GDS and LEF.
@@ -49,11 +64,31 @@ build/gds/%.gds: cells/%.tcl $(GEN)
 build/probe/%.gds: tests/cases/%.tcl $(GEN)
 	$(call magic_build,tests/cases/$*.tcl,build/probe)
 
+# signoff extract writes every netlist in one run, which keeps its own folders unshared
+build/extracted/stamp: $(GDS) $(CELLS:%=schematics/%.spice) signoff/keeperslice.toml
+	signoff extract signoff/keeperslice.toml $(CELLS)
+	touch $@
+
+# One ngspice process per cell and corner, in build/char/CELL/CORNER
+build/char/%/results.tcl: build/extracted/stamp $(CHAR) cells/$$(word 1,$$(subst /, ,$$*)).tcl
+	tclsh char/characterise.tcl $(subst /, ,$*)
+
+build/lib/keeperslice__%.lib: $(foreach cell,$(CELLS),build/char/$(cell)/%/results.tcl)
+	tclsh char/liberty.tcl $* $@ $(CELLS)
+
+build/verilog/%.v: build/lib/keeperslice__$(TYPICAL).lib char/verilog.tcl char/libread.tcl
+	tclsh char/verilog.tcl $< $* $@
+
+build/datasheets/%.md: $(LIBS) build/gds/%.gds build/lef/%.lef cells/%.tcl char/datasheet.tcl char/layout_png.py char/libread.tcl
+	@mkdir -p build/datasheets
+	klayout -zz -r char/layout_png.py -rd gds=build/gds/$*.gds -rd out=build/datasheets/$*.png
+	tclsh char/datasheet.tcl $* $@ $*.png
+
 build/lef/keeperslice_site.lef: template/ks12t.tcl gen/site_lef.tcl gen/table.tcl
 	@mkdir -p build/lef
 	tclsh gen/site_lef.tcl template/ks12t.tcl $@
 
-unit: cells probes
+unit: cells probes char
 	tclsh tests/all.tcl
 
 signoff: cells

@@ -4,6 +4,7 @@ dict create \
     kind static \
     ports {A Y VGND VPWR} \
     directions {A input Y output} \
+    function {Y !A} \
     sites 3 \
     devices {
         MN {role free d Y g A s VGND b VGND w 0.65 l 0.15 nf 1 device sky130_fd_pr__nfet_01v8 group n1}

@@ -137,6 +137,42 @@ Corners
 
 Every cell is judged at every corner. The fast corner at 100 C is where leakage is highest, so the keeper is judged there.
 
+Characterisation
+----------------
+
+Liberty is written for every corner above from our own ngspice runs on the netlist that ``signoff extract`` writes, with the kit's combined models. Each deck includes the files of its corner's section directly rather than through ``.lib``, which loads in a fraction of a second with the same results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - item
+     - value
+   * - gmin
+     - 1e-15 S, in our decks and in signoff's (its ``[spice]`` options). ngspice's default of 1e-12 S added about 3 pW to inv_1's leakage at tt, which is more than the cell leaks with A low
+   * - delay threshold
+     - 50% of VDD on input and output
+   * - slew thresholds
+     - 20% and 80% of VDD, with ``slew_derate_from_library`` 1, as sky130_fd_sc_hd uses
+   * - input waveform
+     - a straight ramp, whose 20% to 80% time is the table's slew
+   * - slew index
+     - 0.01, 0.03, 0.08, 0.2, 0.5, 1.0 and 1.5 ns
+   * - load index
+     - 0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06 and 0.12 pF
+   * - added points
+     - the geometric midpoint of every index interval is simulated at the first, middle and last value of the other index, and where a delay or slew table misses it by more than 2% and more than 1 ps, the midpoint joins the index and the cell is simulated again on the finer grid
+   * - side inputs
+     - each arc is simulated in every side state that lets its input move its output, and each table point takes the slowest
+   * - internal energy
+     - energy from VPWR over the edge, less the mean leakage over the same time and, for a rising output, less the load's C times VDD squared
+   * - pin capacitance
+     - input charge over the edge divided by VDD, at the middle slew and the smallest load, the larger of rise and fall
+   * - leakage
+     - VDD times the VPWR current at a DC operating point, one ``leakage_power`` per input state, and their mean as ``cell_leakage_power``
+   * - Verilog delays
+     - the typical corner's ``cell_rise`` and ``cell_fall`` at a slew of 0.08 ns and a load of 0.004 pF
+
 Dynamic margins
 ---------------
 

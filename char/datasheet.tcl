@@ -1,0 +1,365 @@
+# Markdown datasheet of one cell: tclsh char/datasheet.tcl CELL OUT PNG_NAME
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root gen table.tcl]
+source [file join $here libread.tcl]
+
+namespace eval ks {
+    variable datasheet_corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95}
+    variable datasheet_typical tt_025C_1v80
+    variable datasheet_slews {0.03 0.2 1.0}
+    variable datasheet_loads {0.0015 0.01 0.06}
+    variable datasheet_sources {cells gen char template schematics}
+    variable datasheet_units {
+        time_unit 1ns
+        voltage_unit 1V
+        leakage_power_unit 1nW
+        capacitive_load_unit {1, pf}
+    }
+}
+
+# A number to the given significant digits, without an exponent
+proc ks::significant {value digits} {
+    if {$value == 0} {
+        return 0
+    }
+    set decimals [expr {$digits - 1 - int(floor(log10(abs($value))))}]
+    return [format %.*f [expr {max($decimals, 0)}] $value]
+}
+
+proc ks::markdown_table {header rows} {
+    set lines [list "| [join $header { | }] |"]
+    lappend lines "|[join [lrepeat [llength $header] ---] |]|"
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    return $lines
+}
+
+proc ks::read_lef_size {path cell} {
+    if {![file isfile $path]} {
+        error "LEF $path: no such file"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp "MACRO\\s+$cell\\s" $text]} {
+        error "LEF $path: no macro $cell"
+    }
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
+            || ![ks::is_number $width] || ![ks::is_number $height]} {
+        error "LEF $path: no SIZE of $cell"
+    }
+    return [list $width $height]
+}
+
+proc ks::read_cell_liberty {path cell} {
+    variable datasheet_units
+    set library [ks::parse_liberty $path]
+    dict for {key value} $datasheet_units {
+        if {[catch {ks::attribute $library $key} found] || $found ne $value} {
+            error "Liberty $path: $key is not $value"
+        }
+    }
+    if {[catch {ks::lib_cell_group $library $cell} group]} {
+        error "Liberty $path: no cell $cell"
+    }
+    return $group
+}
+
+# Commit of the work tree, and whether the sources differ from it
+proc ks::source_commit {root} {
+    variable datasheet_sources
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "git: cannot read the commit of $root: $commit"
+    }
+    if {[catch {exec git -C $root status --porcelain -- {*}$datasheet_sources} changes]} {
+        error "git: cannot read the status of $root: $changes"
+    }
+    if {[string trim $changes] ne ""} {
+        return "at commit $commit with uncommitted changes"
+    }
+    return "at commit $commit"
+}
+
+proc ks::describe {table} {
+    set cell [dict get $table name]
+    set kind [dict get $table kind]
+    set functions [expr {[dict exists $table function] ? [dict get $table function] : {}}]
+    set equations [join [lmap {pin function} $functions {string cat "$pin = $function"}] {, }]
+    if {$equations eq "" && $kind ni {tap fill}} {
+        return "$cell is a $kind cell."
+    }
+    switch -- $kind {
+        tap {
+            return "$cell is a well tap. It ties the n-well to VPWR and the substrate to VGND, and has no logic."
+        }
+        fill {
+            return "$cell is a filler cell with no logic."
+        }
+        tie {
+            return "$cell is a tie cell with $equations."
+        }
+        domino {
+            return "$cell is a footed domino gate with $equations."
+        }
+    }
+    set name gate
+    if {[dict size $functions] == 1} {
+        set function [lindex $functions 1]
+        if {[regexp {^!(\w+)$} $function]} {
+            set name inverter
+        } elseif {[regexp {^\w+$} $function]} {
+            set name buffer
+        }
+    }
+    return "$cell is a $kind $name with $equations."
+}
+
+proc ks::pin_rows {table group} {
+    set rows {}
+    foreach port [dict get $table ports] {
+        set found 0
+        foreach pin [ks::children $group pg_pin] {
+            if {[lindex $pin 1] ne $port} continue
+            set type [ks::attribute $pin pg_type]
+            switch -- $type {
+                primary_power { set direction power }
+                primary_ground { set direction ground }
+                default { error "Liberty: pg_pin $port has pg_type $type" }
+            }
+            lappend rows [list $port $direction {}]
+            set found 1
+        }
+        foreach pin [ks::children $group pin] {
+            if {[lindex $pin 1] ne $port} continue
+            set capacitance {}
+            if {[dict exists [lindex $pin 2] capacitance]} {
+                set capacitance [format %.2f [expr {[ks::attribute $pin capacitance] * 1e3}]]
+            }
+            lappend rows [list $port [ks::attribute $pin direction] $capacitance]
+            set found 1
+        }
+        if {!$found} {
+            error "Liberty: [lindex $group 1] has no pin $port"
+        }
+    }
+    return $rows
+}
+
+proc ks::only_table {group kind what} {
+    set found [ks::children $group $kind]
+    if {[llength $found] != 1} {
+        error "Liberty: $what has [llength $found] $kind tables"
+    }
+    return [lindex $found 0]
+}
+
+# Rows of arc, edge, slew, load, delay, transition and energy, and the points left out
+proc ks::timing_rows {group} {
+    variable datasheet_slews
+    variable datasheet_loads
+    set cell [lindex $group 1]
+    set rows {}
+    set missing {}
+    foreach pin [ks::children $group pin] {
+        if {[ks::attribute $pin direction] ne "output"} continue
+        set to [lindex $pin 1]
+        foreach timing [ks::children $pin timing] {
+            set from [ks::attribute $timing related_pin]
+            set what "$cell $from to $to"
+            set power {}
+            foreach internal [ks::children $pin internal_power] {
+                if {[ks::attribute $internal related_pin] eq $from} {
+                    set power $internal
+                }
+            }
+            if {$power eq ""} {
+                error "Liberty: $what has no internal_power"
+            }
+            foreach edge {rise fall} {
+                set delay [ks::only_table $timing cell_$edge $what]
+                set transition [ks::only_table $timing ${edge}_transition $what]
+                set energy [ks::only_table $power ${edge}_power $what]
+                # lib_lookup finds an index by its text, so it gets the table's own text, 1 for 1.0
+                lassign [ks::lib_values $delay] slews loads
+                foreach wanted_slew $datasheet_slews {
+                    foreach wanted_load $datasheet_loads {
+                        set slew [lsearch -exact -real -inline $slews $wanted_slew]
+                        set load [lsearch -exact -real -inline $loads $wanted_load]
+                        if {$slew eq "" || $load eq ""} {
+                            lappend missing "$wanted_slew ns and $wanted_load pF"
+                            continue
+                        }
+                        lappend rows [list "$from to $to" $edge $wanted_slew $wanted_load \
+                            [format %.1f [expr {[ks::lib_lookup $delay $slew $load] * 1e3}]] \
+                            [format %.1f [expr {[ks::lib_lookup $transition $slew $load] * 1e3}]] \
+                            [format %.2f [expr {[ks::lib_lookup $energy $slew $load] * 1e3}]]]
+                    }
+                }
+            }
+        }
+    }
+    return [list $rows [lsort -unique $missing]]
+}
+
+# Rows of state and leakage at each corner, then the cell's mean
+proc ks::leakage_rows {groups} {
+    variable datasheet_corners
+    variable datasheet_typical
+    set states [lmap entry [ks::children [dict get $groups $datasheet_typical] leakage_power] {
+        ks::attribute $entry when
+    }]
+    set rows {}
+    foreach state $states {
+        set row [list "`$state`"]
+        foreach corner $datasheet_corners {
+            set value {}
+            foreach entry [ks::children [dict get $groups $corner] leakage_power] {
+                ks::from_liberty $corner {
+                    if {[ks::attribute $entry when] eq $state} {
+                        set value [ks::attribute $entry value]
+                    }
+                }
+            }
+            if {$value eq "" || ![ks::is_number $value]} {
+                error "Liberty $corner: no leakage for state $state"
+            }
+            lappend row [ks::significant [expr {$value * 1e3}] 3]
+        }
+        lappend rows $row
+    }
+    set row [list "mean (cell_leakage_power)"]
+    foreach corner $datasheet_corners {
+        set value [ks::from_liberty $corner {
+            ks::attribute [dict get $groups $corner] cell_leakage_power
+        }]
+        if {![ks::is_number $value]} {
+            error "Liberty $corner: cell_leakage_power '$value' is not a number"
+        }
+        lappend row [ks::significant [expr {$value * 1e3}] 3]
+    }
+    lappend rows $row
+    return $rows
+}
+
+# Errors of the Liberty reader name no file, so we add it
+proc ks::from_liberty {path script} {
+    if {[catch {uplevel 1 $script} result]} {
+        regsub {^Liberty:} $result "Liberty $path:" result
+        error $result
+    }
+    return $result
+}
+
+proc ks::write_datasheet {root cell out png} {
+    variable datasheet_corners
+    variable datasheet_typical
+
+    # sources
+    set template [ks::read_template [file join $root template ks12t.tcl]]
+    set table [ks::read_table [file join $root cells $cell.tcl] $template]
+    set groups [dict create]
+    foreach corner $datasheet_corners {
+        set path [file join $root build lib keeperslice__$corner.lib]
+        dict set groups $corner [ks::read_cell_liberty $path $cell]
+    }
+    lassign [ks::read_lef_size [file join $root build lef $cell.lef] $cell] width height
+    set origin [ks::source_commit $root]
+
+    # figures
+    set typical [dict get $groups $datasheet_typical]
+    set typical_path [file join $root build lib keeperslice__$datasheet_typical.lib]
+    ks::from_liberty $typical_path {
+        set area [ks::attribute $typical area]
+        set pins [ks::pin_rows $table $typical]
+        lassign [ks::timing_rows $typical] timing missing
+        set dont_use [expr {[dict exists [lindex $typical 2] dont_use]
+            && [ks::attribute $typical dont_use] eq "true"}]
+    }
+    set leakage [ks::leakage_rows $groups]
+
+    # consistency with the table and LEF
+    if {abs($area - $width * $height) > 1e-4} {
+        error "Liberty $typical_path: area $area um2 of $cell differs from its LEF size $width x $height"
+    }
+    if {[dict exists $table function]} {
+        dict for {pin function} [dict get $table function] {
+            set found {}
+            foreach group [ks::children $typical pin] {
+                if {[lindex $group 1] eq $pin} {
+                    set found [ks::attribute $group function]
+                }
+            }
+            if {$found ne $function} {
+                error "Liberty $typical_path: function of $cell $pin is '$found', the table says '$function'"
+            }
+        }
+    }
+
+    # title and origin
+    set lines [list "<!-- Generated by char/datasheet.tcl; do not edit -->" "# $cell" ""]
+    lappend lines "Figures come from `make views` $origin, from ngspice runs on the netlist of `signoff extract` (see the specification for corners and thresholds)." ""
+    set summary [ks::describe $table]
+    if {$dont_use} {
+        append summary " Liberty marks it dont_use, so synthesis does not pick it."
+    }
+    lappend lines $summary ""
+
+    # pins
+    lappend lines "## Pins" ""
+    if {[lsearch -index 2 -not -exact $pins {}] >= 0} {
+        lappend lines "Capacitance is at $datasheet_typical." ""
+    }
+    lappend lines {*}[ks::markdown_table {pin direction "capacitance (fF)"} $pins] ""
+
+    # size
+    set site [dict get $template site]
+    lappend lines "## Size" ""
+    lappend lines {*}[ks::markdown_table [list "width (um)" "height (um)" "sites ($site)" "area (um2)"] \
+        [list [list $width $height [dict get $table sites] [format %.6g $area]]]] ""
+
+    # timing and energy
+    lappend lines "## Timing and energy" ""
+    if {[llength $timing] == 0 && [llength $missing] == 0} {
+        lappend lines "$cell has no timing arcs." ""
+    } else {
+        lappend lines "The figures are at $datasheet_typical. Delay and transition are in ps, and energy is the internal energy per output edge in fJ." ""
+        if {[llength $missing] > 0} {
+            lappend lines "Liberty has no point at [join $missing {, }], so those rows are left out." ""
+        }
+        if {[llength $timing] > 0} {
+            lappend lines {*}[ks::markdown_table \
+                {arc "output edge" "input slew (ns)" "load (pF)" "delay (ps)" "transition (ps)" "energy (fJ)"} $timing] ""
+        }
+    }
+
+    # leakage
+    lappend lines "## Leakage" ""
+    if {[llength $leakage] > 1} {
+        lappend lines "Leakage is in pW, for each input state and as the mean over the states." ""
+    } else {
+        lappend lines "Leakage is in pW. $cell has no input states, so only the mean is given." ""
+    }
+    lappend lines {*}[ks::markdown_table [concat state $datasheet_corners] $leakage] ""
+
+    # layout
+    lappend lines "## Layout" "" "!\[$cell layout\]($png)"
+
+    file mkdir [file dirname $out]
+    set handle [open $out w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh char/datasheet.tcl CELL OUT PNG_NAME"
+        exit 2
+    }
+    if {[catch {ks::write_datasheet $root {*}$argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,140 @@
+# ngspice decks for one cell at one corner
+
+namespace eval ks {
+    # 20% to 80% of a straight ramp is 60% of its length
+    variable ramp_share 0.6
+    variable settle 0.1e-9
+}
+
+# The corner section of the kit's combined library, with its files given in full
+proc ks::model_lines {pdk_root process} {
+    set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "models: $library: no such file"
+    }
+    set handle [open $library r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.lib\\s+$process\$" $line]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.endl} $line]} {
+            return $lines
+        }
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
+            lappend lines ".include [file join [file dirname $library] [string trim $name {"'}]]"
+        } elseif {[regexp -nocase {^\.param} $line]} {
+            lappend lines $line
+        }
+    }
+    error "models: no section $process in $library"
+}
+
+proc ks::fmt {value} {
+    return [format %.6g $value]
+}
+
+# A PWL list holding every input at its side value, with one input ramping at t0
+proc ks::pwl {vdd from_value to_value t0 ramp} {
+    set v0 [expr {$from_value * $vdd}]
+    set v1 [expr {$to_value * $vdd}]
+    return [list 0 [ks::fmt $v0] [ks::fmt $t0] [ks::fmt $v0] [ks::fmt [expr {$t0 + $ramp}]] [ks::fmt $v1]]
+}
+
+proc ks::source_name {pin} {
+    return v_[string tolower $pin]
+}
+
+# Deck for every arc case at every point of each grid, then every leakage state.
+# grids is a list of {tag grid}; records carry the tag.
+proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options {}}} {
+    variable ramp_share
+    variable settle
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set inputs [dict get $plan inputs]
+    set outputs [dict get $plan outputs]
+
+    set lines [list "* $cell at [dict get $corner name]"]
+    lappend lines {*}[ks::model_lines $pdk_root [dict get $corner process]]
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=$vdd" ".include \"$netlist\""
+    if {$options ne ""} {
+        lappend lines ".option $options"
+    }
+    lappend lines "xdut [string tolower [dict get $table ports]] $cell"
+    lappend lines "v_vgnd vgnd 0 0" "v_vpwr vpwr 0 $vdd"
+    foreach pin $inputs {
+        lappend lines "[ks::source_name $pin] [string tolower $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin $outputs {
+        lappend lines "c_[string tolower $pin] [string tolower $pin] 0 1f"
+    }
+    lappend lines .control "set wr_singlescale" "echo KS start"
+
+    # arcs
+    foreach {grid_tag grid} $grids {
+    set arc_index 0
+    foreach arc [dict get $plan arcs] {
+        set from [dict get $arc from]
+        set to [string tolower [dict get $arc to]]
+        set case_index 0
+        foreach case [dict get $arc cases] {
+            set in_edge [dict get $case input_edge]
+            set out_edge [dict get $case output_edge]
+            foreach pin $inputs {
+                if {$pin eq $from} continue
+                set value [dict get $case side $pin]
+                lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
+            }
+            set slew_index 0
+            foreach slew [dict get $grid slews] {
+                set ramp [expr {$slew * 1e-9 / $ramp_share}]
+                set start [expr {$in_edge eq "rise" ? 0 : 1}]
+                lappend lines "alter @[ks::source_name $from]\[pwl\] = \[ [ks::pwl $vdd $start [expr {1 - $start}] $settle $ramp] \]"
+                set load_index 0
+                foreach load [dict get $grid loads] {
+                    set stop [expr {$settle + $ramp + 1e-9 + 5 * $ramp + 40e3 * $load * 1e-12}]
+                    set step [expr {min(5e-12, $ramp / 20.0)}]
+                    set tag "${grid_tag}_${arc_index}_${case_index}_${slew_index}_${load_index}"
+                    lappend lines "alter c_$to = [ks::fmt [expr {$load * 1e-12}]]"
+                    lappend lines "tran [ks::fmt [expr {$step / 5.0}]] [ks::fmt $stop] 0 [ks::fmt $step]"
+                    lappend lines "meas tran d$tag trig v([string tolower $from]) val=[ks::fmt $half] $in_edge=1 targ v($to) val=[ks::fmt $half] $out_edge=1"
+                    lappend lines "meas tran a$tag when v($to)=[ks::fmt $low] $out_edge=1"
+                    lappend lines "meas tran b$tag when v($to)=[ks::fmt $high] $out_edge=1"
+                    lappend lines "meas tran q$tag integ i(v_vpwr) from=[ks::fmt $settle] to=[ks::fmt $stop]"
+                    lappend lines "meas tran g$tag integ i([ks::source_name $from]) from=[ks::fmt $settle] to=[ks::fmt $stop]"
+                    lappend lines "echo KS arc $grid_tag $arc_index $case_index $slew_index $load_index [ks::fmt [expr {$stop - $settle}]] \$&d$tag \$&a$tag \$&b$tag \$&q$tag \$&g$tag"
+                    incr load_index
+                }
+                incr slew_index
+            }
+            incr case_index
+        }
+        incr arc_index
+    }
+    }
+
+    # leakage
+    set state_index 0
+    foreach state [dict get $plan states] {
+        foreach pin $inputs {
+            set value [dict get $state $pin]
+            lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
+        }
+        lappend lines "op" "let leak$state_index = -i(v_vpwr)" "echo KS leak $state_index \$&leak$state_index"
+        incr state_index
+    }
+    lappend lines "echo KS end" "quit" ".endc" ".end"
+
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
