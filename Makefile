@@ -19,8 +19,12 @@ RESULTS := $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%/results.tcl)
 LIBS := $(CORNERS:%=build/lib/keeperslice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+ASSIGNED := dom_and2_1 dom_or2_1 dom_ao21_1
+ASSIGN := $(wildcard assign/*.tcl) $(CHAR) gen/diffusion.tcl signoff/keeperslice.toml
+MIXED := $(ASSIGNED:%=build/assign/%_mixed.tcl)
+STUDIES := $(ASSIGNED:%=build/assign/vth_%.md) build/assign/nand2.md
 
-.PHONY: all cells char views probes test unit signoff clean
+.PHONY: all cells char assign views probes test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -33,9 +37,14 @@ probes: $(PROBE_GDS)
 
 char: $(LIBS) $(VERILOG)
 
+assign: $(MIXED) build/assign/nand2.md
+
 # Committed views are copies of the built ones; signoff's rebuilt check compares them
-views: cells char $(DATASHEETS)
+views: cells char assign $(DATASHEETS)
 	cp $(BUILT_LEF) lef/
+	cp $(MIXED) cells/
+	mkdir -p doc/studies
+	cp $(STUDIES) doc/studies/
 	mkdir -p lib verilog doc/datasheets
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
@@ -84,11 +93,20 @@ build/datasheets/%.md: $(LIBS) build/gds/%.gds build/lef/%.lef cells/%.tcl char/
 	klayout -zz -r char/layout_png.py -rd gds=build/gds/$*.gds -rd out=build/datasheets/$*.png
 	tclsh char/datasheet.tcl $* $@ $*.png
 
+# The assigner writes the mixed table and its study page together
+build/assign/%_mixed.tcl: cells/%_fast.tcl $(ASSIGN)
+	tclsh assign/assign.tcl $*_fast $@ build/assign/vth_$*.md
+
+build/assign/vth_%.md: build/assign/%_mixed.tcl ;
+
+build/assign/nand2.md: study/nand2/nand2.tcl $(ASSIGN)
+	tclsh assign/nand2.tcl $@
+
 build/lef/keeperslice_site.lef: template/ks12t.tcl gen/site_lef.tcl gen/table.tcl
 	@mkdir -p build/lef
 	tclsh gen/site_lef.tcl template/ks12t.tcl $@
 
-unit: cells probes char
+unit: cells probes char assign
 	tclsh tests/all.tcl
 
 signoff: cells

@@ -83,3 +83,52 @@ proc ks::read_spice_options {path} {
     }
     return $options
 }
+
+# Bounds of the [[spec]] rows of the limits file: name -> {min x} or {max x}
+proc ks::read_spec_limits {path} {
+    if {![file isfile $path]} {
+        error "limits $path: no such file"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set rows [dict create]
+    set current {}
+    set inside 0
+    lappend lines {[end]}
+    foreach line $lines {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} continue
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                if {![dict exists $current name]} {
+                    error "limits $path: a spec row has no name"
+                }
+                set bounds [dict filter $current key min max]
+                if {[dict size $bounds] == 0} {
+                    error "limits $path: spec row [dict get $current name] has no min or max"
+                }
+                dict set rows [dict get $current name] $bounds
+            }
+            set inside [expr {$line eq {[[spec]]}}]
+            set current {}
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "limits $path: cannot read '$line'"
+        }
+        if {$key eq "name"} {
+            if {![regexp {^"([^"]+)"$} $value -> value]} {
+                error "limits $path: spec name $value is not a quoted string"
+            }
+            dict set current name $value
+        } elseif {$key in {min max}} {
+            if {![string is double -strict $value]} {
+                error "limits $path: $key $value is not a number"
+            }
+            dict set current $key $value
+        }
+    }
+    return $rows
+}

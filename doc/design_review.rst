@@ -18,7 +18,7 @@ The plan for keeperslice was given to reviewers who had no part in it, and each 
      - high
      - The critical arc of a domino cell is its worst evaluate arc, and the penalty is measured against the rule-based fast cell. The precharge arc has a bound of its own and must finish within 1 ns at ss (the architecture, section The Vth assigner).
      - The picker test with the precharge arc largest, and the assigner's table for dom_ao21 with evaluate and precharge arcs listed apart.
-     - Open. It waits for the assigner, which is not built yet.
+     - Addressed for the assigner. The picker takes the worst evaluate arc and never the precharge arc (tests/assign.test, critical-precharge), and each study page lists the evaluate and precharge arcs apart with the penalty against the fast cell.
    * - DR2
      - The keeper_hold bench held every input low, where the stack effect keeps leakage very low. dom_and2 mixed then holds X at 99.3%, and still at 99.2% with the keeper gate moved to CLK, against the specification's 95% limit. The planted keeper fault would therefore survive.
      - high
@@ -42,7 +42,7 @@ The plan for keeperslice was given to reviewers who had no part in it, and each 
      - medium
      - The cell table puts devices in diffusion groups with one Vth per group, as the stack rule of the mixed-Vth paper asks, and the implant spacing is drawn at each break. The n-diffusion top is at most 1.43 um under hvt pfets. Variant netlists carry the diffusion of each break. The longer diffusion raised droop from 3.5% to 5.1%, which is still inside the 10% limit.
      - signoff's DRC on a probe layout with both rules at the template's limits (tests/cases/probe_vth.tcl), tests/probes.test with its two tighter variants, and the DRC of dom_ao21_1_mixed.
-     - Template part addressed. tests/cases/probe_vth.tcl puts an lvt nfet at the 1.43 um n-diffusion top under an hvt pfet at the 2.17 um p-diffusion bottom, and changes Vth inside an n stack across 0.415 um of diffusion. signoff's DRC passes on it, while two variants 5 nm tighter fail lvtn.9 and lvtn.3b (tests/cases/probe_vth_lvtn9.tcl and probe_vth_lvtn3b.tcl), and tests/probes.test runs those two. The variant netlists and the DRC of dom_ao21_1_mixed are open until the assigner and the domino cells exist.
+     - Template part and variant netlists addressed. tests/cases/probe_vth.tcl puts an lvt nfet at the 1.43 um n-diffusion top under an hvt pfet at the 2.17 um p-diffusion bottom, and changes Vth inside an n stack across 0.415 um of diffusion. signoff's DRC passes on it, while two variants 5 nm tighter fail lvtn.9 and lvtn.3b (tests/probes.test). The assigner's variant netlists carry the stretched diffusion wherever the Vth of two abutted groups differs (gen/diffusion.tcl). The DRC of dom_ao21_1_mixed waits for its layout.
    * - DR6
      - Pins at y = 0.34k sit exactly halfway between the met1 tracks of the hd platform, which lie at 0.17 + 0.34k, and the grid positions at 0.34 and 3.74 um overlap the rails. Pins on a 0.34 um grid in x drift against the 0.46 um site.
      - medium
@@ -72,16 +72,16 @@ The plan for keeperslice was given to reviewers who had no part in it, and each 
      - low
      - A2 is the top device, next to X, and takes the carry.
      - The charge_share bench, and the carry arc in the assigner's results.
-     - Open. It waits for dom_ao21, its charge_share bench and the assigner.
+     - Partly addressed. A2 is the top device next to X in the dom_ao21 tables, and the assigner simulates the droop of the A2-high, A1-low sequence at every corner (2.6% at tt, 4.5% at ss in the sizing study). The charge_share bench on the extracted cells waits for their layout.
    * - DR11
      - The cell list gave dom_ao21 9 devices while the assigner counted 6 plus 2. A secondary precharge doubles the enumeration to 128 variants.
      - low
      - dom_ao21 has 8 devices, or 9 with a secondary precharge, and the cell list and the assigner section of the architecture both say so.
      - The variant count in the assigner's study of dom_ao21.
-     - Open. The architecture gives the same count in both places, and the study waits for the assigner.
+     - Addressed for the assigner. The study page of dom_ao21_1 gives 64 dynamic-stage and 4 inverter variants from 6 and 2 diffusion groups.
    * - R2-1
      - The assigner prunes on delay and leakage before it tests the margins, and can discard the only legal variants. Take two dom_and2 variants that differ only in the keeper (pfet_01v8 against pfet_01v8_hvt). The hvt keeper leaks less and opposes the pull-down less, so it wins on both scored figures and the dominance pruning of step 4 drops the standard keeper. Step 5 may then reject the hvt keeper for keeper hold or charge sharing, and the standard-keeper variant that would have passed is gone. In the same way the hvt precharge pfet always wins step 4, even where it misses the 1 ns precharge bound.
      - high
-     - For when the assigner is built. Precharge time and the dynamic margins (keeper hold, evaluate, charge sharing) are measured while scoring, and a variant may drop another only if it is no worse in those as well. Failing variants are rejected before any pruning step.
-     - The assigner's pruner test, once the assigner exists. Until then the rule is carried by its row in signoff/pending.
-     - Open. The assigner is not built yet, and the case stands as a row of the project's pending list (signoff/pending) with the rule written into that row.
+     - Precharge time and the dynamic margins (keeper hold, evaluate, charge sharing) are measured while scoring, and failing variants are rejected before any pruning step.
+     - tests/assign.test (survivors-margin-first) and every assigner run in CI.
+     - Fixed. Precharge time and the dynamic margins are measured while scoring, and a variant that breaks one is rejected before any pruning step (ks::part_survivors, tests/assign.test survivors-margin-first). Every pair of part survivors is then simulated as a whole cell and judged on its margins before the penalty and the choice.

@@ -207,6 +207,40 @@ These rows bind every domino cell after extraction. The stretch row is printed a
      - none (not binding)
      - every corner, at -40 C and 100 C
 
+Vth assignment
+--------------
+
+The mixed variants of the domino cells come from the assigner, which follows the mixed-Vth library paper (Leakage Optimization Using Transistor-Level Dual Threshold Voltage Cell Library, sections 3.1 and 3.3). Its settings live in ``assign/params.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - item
+     - value
+     - reason
+   * - critical arc
+     - worst evaluate arc
+     - CLK rising to Y rising in every state that makes Y high, and each data input rising to Y rising in every side state where it alone makes Y high
+   * - penalty on the critical arc
+     - at most 20% over the rule-based fast cell
+     - the paper's figure
+   * - precharge arc
+     - CLK falling to Y falling within 1 ns at ss_100C_1v60
+     - the precharge arc is hidden in the precharge phase, so it has a bound of its own instead of counting as critical
+   * - scoring
+     - tt_025C_1v80, 5 fF on Y, 0.1 ns input slews
+     -
+   * - leakage
+     - the mean over every input state with CLK low and with CLK high
+     - each phase is also recorded for the sleep study
+   * - margins while scoring
+     - keeper_hold, evaluate and (where a cell has a charge-sharing sequence) charge_share, as above, and the precharge bound
+     - a variant that breaks one is rejected before any pruning, so a legal variant is never dropped in favour of one that later fails
+   * - Vth choices
+     - n groups nfet_01v8_lvt or nfet_01v8, p groups pfet_01v8 or pfet_01v8_hvt
+     - one Vth per diffusion group
+
 Sign-off bars
 -------------
 

@@ -20,8 +20,15 @@ proc ks::build {root cell work table_path} {
     ks::draw_rails $template $width
     ks::draw_well $template $width
     set placed [dict create]
-    dict for {group entry} [dict get $table groups] {
-        dict set placed $group [ks::place_group $template $table $group]
+    set positions [ks::group_positions $template $table]
+    foreach chain [ks::group_chains $table] {
+        set first [dict get $table groups [lindex $chain 0]]
+        set left [expr {[dict exists $first left] ? [dict get $first left] : ""}]
+        foreach group $chain {
+            set result [ks::place_group $template $table $group [dict get $positions $group] $left]
+            dict set placed $group $result
+            set left [dict get $result right]
+        }
     }
     ks::strap_rails $template $placed
     set joins [ks::join_gates $placed]
@@ -78,7 +85,7 @@ proc ks::draw_taps {template table width} {
 
 set here [file dirname [file normalize [info script]]]
 if {[catch {
-    foreach part {table template devices wiring pins} {
+    foreach part {table diffusion template devices wiring pins} {
         source [file join $here $part.tcl]
     }
 } message]} {

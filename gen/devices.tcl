@@ -42,41 +42,22 @@ proc ks::half_pitch {l} {
     return [expr {$l / 2.0 + $gate_to_contact + $contact / 2.0}]
 }
 
-# Place a diffusion group. Devices are abutted so that neighbours share a
-# contact column, and each device is turned so the shared column carries one net.
-# Returns a dict with the contact columns and gate columns drawn.
-proc ks::place_group {template table group} {
-    set entry [dict get $table groups $group]
-    set order [dict get $entry order]
+# Place a diffusion group with its left contact column at x. Devices are abutted so
+# that neighbours share a contact column carrying one net. Returns the contact
+# columns and gate columns drawn, and the net of the last column.
+proc ks::place_group {template table group x left} {
     set devices [dict get $table devices]
-    set x [dict get $entry x]
-    set first [dict get $devices [lindex $order 0]]
-    set type [dict get $first type]
-    if {[dict exists $entry left]} {
-        set left [dict get $entry left]
-    } elseif {[llength $order] > 1} {
-        set next [dict get $devices [lindex $order 1]]
-        set shared [list [dict get $next d] [dict get $next s]]
-        set left [expr {[dict get $first d] in $shared ? [dict get $first s] : [dict get $first d]}]
-    } else {
-        set left [dict get $first s]
-    }
+    set entry [dict get $table groups $group]
+    set sequence [ks::group_sequence $table $group $left]
+    set type [dict get $devices [lindex $sequence 0 0] type]
     set columns {}
     set gates {}
-    set net $left
-    foreach device $order {
+    set drawn {}
+    foreach finger $sequence {
+        lassign $finger device net other
         set info [dict get $devices $device]
         if {[dict get $info type] ne $type} {
             error "group $group mixes n and p devices"
-        }
-        set d [dict get $info d]
-        set s [dict get $info s]
-        if {$net eq $s} {
-            set other $d
-        } elseif {$net eq $d} {
-            set other $s
-        } else {
-            error "group $group: device $device has neither terminal on shared net $net"
         }
         set w [dict get $info w]
         set l [dict get $info l]
@@ -91,21 +72,14 @@ proc ks::place_group {template table group} {
             set y2 [expr {$bottom + $w}]
         }
         set step [ks::half_pitch $l]
-        set centre [expr {$x + $nf * $step}]
-        ks::draw_device $device $info $centre [expr {($y1 + $y2) / 2.0}]
-        lappend columns [list $x $y1 $y2 $net]
-        set finger_net $net
-        for {set finger 0} {$finger < $nf} {incr finger} {
-            set gate_x [expr {$x + (2 * $finger + 1) * $step}]
-            lappend gates [list $gate_x $y1 $y2 [dict get $info g] $l $device]
-            set finger_net [expr {$finger_net eq $net ? $other : $net}]
-            if {$finger < $nf - 1} {
-                lappend columns [list [expr {$gate_x + $step}] $y1 $y2 $finger_net]
-            }
+        if {$device ni $drawn} {
+            ks::draw_device $device $info [expr {$x + $nf * $step}] [expr {($y1 + $y2) / 2.0}]
+            lappend drawn $device
         }
-        set x [expr {$x + 2 * $nf * $step}]
-        set net $finger_net
+        lappend columns [list $x $y1 $y2 $net]
+        lappend gates [list [expr {$x + $step}] $y1 $y2 [dict get $info g] $l $device]
+        set x [expr {$x + 2 * $step}]
     }
-    lappend columns [list $x $y1 $y2 $net]
-    return [dict create type $type columns $columns gates $gates]
+    lappend columns [list $x $y1 $y2 [lindex $sequence end 2]]
+    return [dict create type $type columns $columns gates $gates right [lindex $sequence end 2]]
 }

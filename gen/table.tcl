@@ -14,7 +14,7 @@ namespace eval ks {
         site site_width height track_pitch rail_width rail_li_width mcon_size
         ndiff_top pdiff_bottom nwell nwell_side nsdm psdm tap_psdm tap_nsdm
         pin_x0 pin_dx pin_y0 pin_dy pin_y_min pin_y_max pin_size
-        edge_diff edge_poly edge_li1 w_min tap_distance
+        edge_diff edge_poly edge_li1 w_min sd_length vth_gap_lvt vth_gap_hvt vth_gap_lvt_hvt tap_distance
     }
 }
 
@@ -146,10 +146,14 @@ proc ks::read_table {path template} {
         }
     }
     dict for {group entry} [dict get $table groups] {
-        foreach key {x order} {
-            if {![dict exists $entry $key]} {
-                error "cell table $path: group $group has no $key"
-            }
+        if {![dict exists $entry order]} {
+            error "cell table $path: group $group has no order"
+        }
+        if {[dict exists $entry x] == [dict exists $entry after]} {
+            error "cell table $path: group $group needs exactly one of x and after"
+        }
+        if {[dict exists $entry after] && ![dict exists $table groups [dict get $entry after]]} {
+            error "cell table $path: group $group comes after unknown group [dict get $entry after]"
         }
         set types {}
         foreach device [dict get $entry order] {
@@ -167,6 +171,9 @@ proc ks::read_table {path template} {
         }
         unset models
     }
+    if {[dict get $table kind] eq "domino"} {
+        ks::check_parts $path $table
+    }
     dict for {pin position} [dict get $table pins] {
         if {$pin ni [dict get $table ports]} {
             error "cell table $path: pin $pin is not a port"
@@ -174,6 +181,27 @@ proc ks::read_table {path template} {
         ks::check_pin $template $pin $position [expr {$sites * [dict get $template site_width]}]
     }
     return $table
+}
+
+# A domino cell splits into its dynamic stage and its output inverter, each device in one part
+proc ks::check_parts {path table} {
+    if {![dict exists $table parts dynamic] || ![dict exists $table parts inverter]} {
+        error "cell table $path: a domino cell needs parts dynamic and inverter"
+    }
+    set listed [concat [dict get $table parts dynamic] [dict get $table parts inverter]]
+    if {[lsort $listed] ne [lsort [dict keys [dict get $table devices]]] \
+            || [llength [lsort -unique $listed]] != [llength $listed]} {
+        error "cell table $path: parts must list every device exactly once"
+    }
+    foreach device $listed {
+        set group [dict get $table devices $device group]
+        foreach other $listed {
+            if {[dict get $table devices $other group] eq $group \
+                    && (($device in [dict get $table parts dynamic]) != ($other in [dict get $table parts dynamic]))} {
+                error "cell table $path: group $group spans both parts"
+            }
+        }
+    }
 }
 
 # A pin centre must sit on the routing grid, inside the pin rows

@@ -26,4 +26,8 @@ dict create \
     edge_poly     0.105 \
     edge_li1      0.085 \
     w_min         0.42 \
+    sd_length     0.29 \
+    vth_gap_lvt   0.415 \
+    vth_gap_hvt   0.36 \
+    vth_gap_lvt_hvt 0.74 \
     tap_distance  14

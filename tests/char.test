@@ -204,4 +204,4 @@ test liberty-input-cap {inv_1's input capacitance at tt is within 30% of its gat
     expr {$ratio > 0.7 && $ratio < 1.3 ? "within" : "ratio $ratio (hand [format %.4f $hand] pF)"}
 } -result within
 
-cleanupTests
+finish

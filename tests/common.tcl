@@ -2,6 +2,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
+tcltest::configure {*}$argv
 
 set test_dir [file dirname [file normalize [info script]]]
 set root [file dirname $test_dir]
@@ -19,4 +20,11 @@ proc outcome {script} {
         return $message
     }
     return ok
+}
+
+# End a test file, exiting non-zero when a test failed
+proc finish {} {
+    set failed $::tcltest::numTests(Failed)
+    cleanupTests
+    exit [expr {$failed > 0}]
 }

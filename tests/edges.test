@@ -143,4 +143,4 @@ test edges-odd-arguments {a GDS without its kind fails} -body {
 } -result {2 {{template edges: cannot run: usage: template_edges.py TEMPLATE_DUMP CELL.gds KIND [CELL.gds KIND ...]}}}
 
 removeDirectory edges_work
-cleanupTests
+finish

@@ -66,4 +66,4 @@ test build-missing {a missing table stops the build, which writes nothing} -body
     list $code [string match "*table_missing.tcl: no such file*" [last_error $output]] $left
 } -result {1 1 {}}
 
-cleanupTests
+finish

@@ -39,4 +39,4 @@ test pin-table {a table with a pin one row below the lowest is rejected} -body {
     outcome {ks::read_table [case_path table_pin_off] $template}
 } -match glob -result {*pin A: y 0.17 um is outside the pin rows*}
 
-cleanupTests
+finish

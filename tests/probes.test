@@ -41,4 +41,4 @@ test probe-lvtn3b {0.41 um of diffusion across a Vth change fails lvtn.3b and no
     probe_run probe_vth_lvtn3b drc
 } -result {drc fail probe_vth_lvtn3b/lvtn.3b}
 
-cleanupTests
+finish

@@ -44,12 +44,14 @@ test table-sandbox {a table cannot run commands outside its safe interpreter} -b
 } -match glob -result {*invalid command name "exec"*}
 
 test table-cells {every committed cell table is read} -body {
-    set names {}
+    set unread {}
     foreach path [lsort [glob -directory [file join $root cells] *.tcl]] {
-        lappend names [dict get [ks::read_table $path $template] name]
+        if {[catch {ks::read_table $path $template} message]} {
+            lappend unread $message
+        }
     }
-    set names
-} -result {inv_1 tap_1}
+    set unread
+} -result {}
 
 test template-missing-key {a template without a key fails} -body {
     set path [file join [temporaryDirectory] template_short.tcl]
@@ -61,4 +63,4 @@ test template-missing-key {a template without a key fails} -body {
     file delete $path
 } -match glob -result {*missing key site_width*}
 
-cleanupTests
+finish
