@@ -24,7 +24,7 @@ The footer is the only width the study changed in the cell tables, from 0.84 to 
 
 ## Method
 
-All figures come from `tclsh study/sizing/run.tcl`, run on commit 96e4648 with uncommitted changes, since the three cell tables and the study are not yet committed. The 12 ngspice runs took about 61 s in all.
+All figures come from `tclsh study/sizing/run.tcl`, run on commit b29ddac. The 12 ngspice runs took about 61 s in all.
 
 The figures are from schematic-level netlists. `ks::variant_subckt` writes each variant from its cell table with the source and drain areas and perimeters that the generator will draw, but there is no wiring capacitance or resistance, so the extracted cells will be somewhat slower. Each deck includes one corner section of the kit's combined models through `ks::model_lines` and sets gmin to 1e-15 S. One deck holds every variant of one cell side by side at one corner, and each run has its own folder under `build/study/sizing/`.
 
