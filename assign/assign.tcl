@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root gen table.tcl]
 source [file join $root gen diffusion.tcl]
-foreach part {corners plan deck} {
+foreach part {corners plan deck measure} {
     source [file join $root char $part.tcl]
 }
 foreach part {netlist bench score prune} {

@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root gen table.tcl]
 source [file join $root gen diffusion.tcl]
-foreach part {corners plan deck} {
+foreach part {corners plan deck measure} {
     source [file join $root char $part.tcl]
 }
 foreach part {netlist bench score prune study} {
@@ -58,39 +58,20 @@ proc ks::nand2_deck {path template variants corner pdk_root options params} {
 }
 
 proc ks::read_nand2_log {path} {
-    if {![file isfile $path]} {
-        error "ngspice output $path: no such file"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set result [dict create]
-    set started 0
-    set ended 0
-    foreach line [split $text \n] {
-        if {![string match "KS *" $line]} continue
-        set words [lrange [split [string trimright $line] " "] 1 end]
-        switch -- [lindex $words 0] {
-            start { set started 1 }
-            end { set ended 1 }
-            arc - leak {
-                if {[llength $words] != 4} {
-                    error "ngspice output $path: garbled record '$line'"
-                }
-                lassign $words kind name index value
-                set value [ks::measured $value "$kind $name of variant $index"]
-                if {$value eq "none"} {
-                    error "ngspice output $path: no $kind $name for variant $index"
-                }
-                dict set result $index $kind $name $value
-            }
-            default {
-                error "ngspice output $path: unknown record '$line'"
-            }
+    foreach words [ks::read_records $path] {
+        if {[lindex $words 0] ni {arc leak}} {
+            error "ngspice output $path: unknown record 'KS [join $words]'"
         }
-    }
-    if {!$started || !$ended} {
-        error "ngspice output $path: the run did not finish (no start or end record)"
+        if {[llength $words] != 4} {
+            error "ngspice output $path: garbled record 'KS [join $words]'"
+        }
+        lassign $words kind name index value
+        set value [ks::measured $value "$kind $name of variant $index"]
+        if {$value eq "none"} {
+            error "ngspice output $path: no $kind $name for variant $index"
+        }
+        dict set result $index $kind $name $value
     }
     return $result
 }

@@ -13,44 +13,24 @@ proc ks::measured {text what} {
     return [expr {double($text)}]
 }
 
-# Records as a dict: kind -> list of word lists, after checking the run finished
+# Records as a dict: kind -> list of word lists; a short record is padded with empty
+# fields (no crossing), a long one is garbled
 proc ks::read_assign_log {path} {
-    if {![file isfile $path]} {
-        error "ngspice output $path: no such file"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set fields {arc 4 precharge 2 leak 5 hold 3 evaluate 5 share 2}
     set records [dict create]
-    set started 0
-    set ended 0
-    foreach line [split $text \n] {
-        if {![string match "KS *" $line]} continue
-        set words [lrange [split [string trimright $line] " "] 1 end]
+    foreach words [ks::read_records $path] {
         set kind [lindex $words 0]
-        if {$kind eq "start"} {
-            set started 1
-            continue
-        }
-        if {$kind eq "end"} {
-            set ended 1
-            continue
-        }
         if {![dict exists $fields $kind]} {
-            error "ngspice output $path: unknown record '$line'"
+            error "ngspice output $path: unknown record 'KS [join $words]'"
         }
         set words [lrange $words 1 end]
         while {[llength $words] < [dict get $fields $kind]} {
             lappend words ""
         }
         if {[llength $words] != [dict get $fields $kind]} {
-            error "ngspice output $path: garbled record '$line'"
+            error "ngspice output $path: garbled record 'KS $kind [join $words]'"
         }
         dict lappend records $kind $words
-    }
-    if {!$started || !$ended} {
-        error "ngspice output $path: the run did not finish (no start or end record)"
     }
     return $records
 }

@@ -1,44 +1,69 @@
-# Corners, read from the [[corner]] tables of the locked limits file
+# Corners, spec limits and simulator options, read from the signoff configuration files
 
 namespace eval ks {}
 
-proc ks::read_corners {path} {
+# Every table of one name in a TOML file ("[[corner]]" or "[spice]"), as a list of
+# dicts of raw values with their line numbers. Only "key = value" lines are read.
+proc ks::toml_tables {path header} {
     if {![file isfile $path]} {
-        error "limits $path: no such file"
+        error "configuration $path: no such file"
     }
     set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
-
-    set corners [dict create]
+    set tables {}
     set current {}
-    set in_corner 0
+    set inside 0
     set number 0
-    foreach line $lines {
+    foreach line [concat $lines {{[end]}}] {
         incr number
         set line [string trim [regsub {#.*$} $line {}]]
         if {$line eq ""} continue
         if {[string match {\[*} $line]} {
-            if {$in_corner} {
-                ks::add_corner corners $current $path
+            if {$inside} {
+                lappend tables $current
             }
-            set in_corner [expr {$line eq {[[corner]]}}]
+            set inside [expr {$line eq $header}]
             set current {}
             continue
         }
-        if {!$in_corner} continue
+        if {!$inside} continue
         if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "limits $path line $number: cannot read '$line'"
+            error "configuration $path line $number: cannot read '$line'"
         }
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            set value $text
-        } elseif {![string is double -strict $value]} {
-            error "limits $path line $number: $key is neither a string nor a number"
-        }
-        dict set current $key $value
+        dict set current $key [list $value $number]
     }
-    if {$in_corner} {
-        ks::add_corner corners $current $path
+    return $tables
+}
+
+# A quoted string or a number, else an error naming the line
+proc ks::toml_scalar {path table key} {
+    lassign [dict get $table $key] value number
+    if {[regexp {^"([^"]*)"$} $value -> text]} {
+        return $text
+    }
+    if {![string is double -strict $value]} {
+        error "configuration $path line $number: $key is neither a string nor a number"
+    }
+    return $value
+}
+
+proc ks::read_corners {path} {
+    set corners [dict create]
+    foreach table [ks::toml_tables $path {[[corner]]}] {
+        set corner [dict create]
+        foreach key [dict keys $table] {
+            dict set corner $key [ks::toml_scalar $path $table $key]
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "limits $path: a corner has no $key"
+            }
+        }
+        if {[dict get $corner process] ni {tt ss ff sf fs}} {
+            error "limits $path: corner [dict get $corner name] has unknown process [dict get $corner process]"
+        }
+        dict set corners [dict get $corner name] $corner
     }
     if {[dict size $corners] == 0} {
         error "limits $path: no \[\[corner\]\] table"
@@ -46,38 +71,14 @@ proc ks::read_corners {path} {
     return $corners
 }
 
-proc ks::add_corner {corners_name corner path} {
-    upvar 1 $corners_name corners
-    foreach key {name process vdd temp} {
-        if {![dict exists $corner $key]} {
-            error "limits $path: a corner has no $key"
-        }
-    }
-    if {[dict get $corner process] ni {tt ss ff sf fs}} {
-        error "limits $path: corner [dict get $corner name] has unknown process [dict get $corner process]"
-    }
-    dict set corners [dict get $corner name] $corner
-}
-
 # The options line of the [spice] table, which signoff's own simulations use too
 proc ks::read_spice_options {path} {
-    if {![file isfile $path]} {
-        error "configuration $path: no such file"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set inside 0
     set options {}
-    foreach line $lines {
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[spice]}}]
-            continue
-        }
-        if {$inside && [regexp {^options\s*=\s*(.*)$} $line -> value]} {
+    foreach table [ks::toml_tables $path {[spice]}] {
+        if {[dict exists $table options]} {
+            lassign [dict get $table options] value number
             if {![regexp {^"([^"]*)"$} $value -> options]} {
-                error "configuration $path: spice options '$value' is not a quoted string"
+                error "configuration $path line $number: spice options $value is not a quoted string"
             }
         }
     }
@@ -86,49 +87,26 @@ proc ks::read_spice_options {path} {
 
 # Bounds of the [[spec]] rows of the limits file: name -> {min x} or {max x}
 proc ks::read_spec_limits {path} {
-    if {![file isfile $path]} {
-        error "limits $path: no such file"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
     set rows [dict create]
-    set current {}
-    set inside 0
-    lappend lines {[end]}
-    foreach line $lines {
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq ""} continue
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                if {![dict exists $current name]} {
-                    error "limits $path: a spec row has no name"
+    foreach table [ks::toml_tables $path {[[spec]]}] {
+        if {![dict exists $table name]} {
+            error "limits $path: a spec row has no name"
+        }
+        set name [ks::toml_scalar $path $table name]
+        set bounds [dict create]
+        foreach key {min max} {
+            if {[dict exists $table $key]} {
+                set value [ks::toml_scalar $path $table $key]
+                if {![string is double -strict $value]} {
+                    error "limits $path: spec row $name has a $key that is not a number"
                 }
-                set bounds [dict filter $current key min max]
-                if {[dict size $bounds] == 0} {
-                    error "limits $path: spec row [dict get $current name] has no min or max"
-                }
-                dict set rows [dict get $current name] $bounds
+                dict set bounds $key $value
             }
-            set inside [expr {$line eq {[[spec]]}}]
-            set current {}
-            continue
         }
-        if {!$inside} continue
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "limits $path: cannot read '$line'"
+        if {[dict size $bounds] == 0} {
+            error "limits $path: spec row $name has no min or max"
         }
-        if {$key eq "name"} {
-            if {![regexp {^"([^"]+)"$} $value -> value]} {
-                error "limits $path: spec name $value is not a quoted string"
-            }
-            dict set current name $value
-        } elseif {$key in {min max}} {
-            if {![string is double -strict $value]} {
-                error "limits $path: $key $value is not a number"
-            }
-            dict set current $key $value
-        }
+        dict set rows $name $bounds
     }
     return $rows
 }

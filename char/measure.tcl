@@ -49,30 +49,41 @@ proc ks::worst_table {tables} {
     return $result
 }
 
-# Records of the log: {arc {grid a c s l} {fields}} and {leak i value}
-proc ks::read_log {path} {
+# The "KS" lines of one of our ngspice logs, each as its words after "KS" (empty
+# fields kept, where a measure found nothing), once the run is seen to have finished
+proc ks::read_records {path} {
     if {![file isfile $path]} {
         error "ngspice output $path: no such file"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set records [dict create arc {} leak {}]
+    set records {}
     set started 0
     set ended 0
     foreach line [split $text \n] {
         if {![string match "KS *" $line]} continue
-        set words [lrange [split [string trim $line]] 1 end]
+        set words [lrange [split [string trimright $line] " "] 1 end]
         switch -- [lindex $words 0] {
-            start {
-                set started 1
-            }
-            end {
-                set ended 1
-            }
+            start { set started 1 }
+            end { set ended 1 }
+            default { lappend records $words }
+        }
+    }
+    if {!$started || !$ended} {
+        error "ngspice output $path: the run did not finish (no start or end record)"
+    }
+    return $records
+}
+
+# Records of the characteriser's log: {arc {grid a c s l} {fields}} and {leak i value}
+proc ks::read_log {path} {
+    set records [dict create arc {} leak {}]
+    foreach words [ks::read_records $path] {
+        switch -- [lindex $words 0] {
             arc {
                 if {[llength $words] != 12} {
-                    error "ngspice output $path: a measure is missing in '$line'"
+                    error "ngspice output $path: a measure is missing in 'KS [join $words]'"
                 }
                 set key [lrange $words 1 5]
                 set fields {}
@@ -83,17 +94,14 @@ proc ks::read_log {path} {
             }
             leak {
                 if {[llength $words] != 3} {
-                    error "ngspice output $path: leakage record '$line' is garbled"
+                    error "ngspice output $path: leakage record 'KS [join $words]' is garbled"
                 }
                 dict set records leak [lindex $words 1] [ks::number [lindex $words 2] "leakage of state [lindex $words 1]"]
             }
             default {
-                error "ngspice output $path: unknown record '$line'"
+                error "ngspice output $path: unknown record 'KS [join $words]'"
             }
         }
-    }
-    if {!$started || !$ended} {
-        error "ngspice output $path: the run did not finish (no start or end record)"
     }
     return $records
 }

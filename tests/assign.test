@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root gen diffusion.tcl]
-foreach part {corners plan deck} {
+foreach part {corners plan deck measure} {
     source [file join $root char $part.tcl]
 }
 foreach part {netlist bench score prune} {
