@@ -1,10 +1,6 @@
 # Devices: the kit's gencell generators, placed and abutted by diffusion group
 
-namespace eval ks {
-    # gate edge to contact edge, and contact width, as the kit's generator draws them
-    variable gate_to_contact 0.06
-    variable contact 0.17
-}
+namespace eval ks {}
 
 # One device through magic::gencell, its origin (gate centre) at x y
 proc ks::draw_device {name entry x y} {
@@ -33,13 +29,6 @@ proc ks::draw_device {name entry x y} {
     getcell $celldef child 0 0 parent [ks::i $x] [ks::i $y]
     select clear
     return $celldef
-}
-
-# Contact-column pitch terms for one device
-proc ks::half_pitch {l} {
-    variable gate_to_contact
-    variable contact
-    return [expr {$l / 2.0 + $gate_to_contact + $contact / 2.0}]
 }
 
 # Place a diffusion group with its left contact column at x. Devices are abutted so
@@ -71,7 +60,7 @@ proc ks::place_group {template table group x left} {
             set y1 $bottom
             set y2 [expr {$bottom + $w}]
         }
-        set step [ks::half_pitch $l]
+        set step [ks::half_pitch_of $template $l]
         if {$device ni $drawn} {
             ks::draw_device $device $info [expr {$x + $nf * $step}] [expr {($y1 + $y2) / 2.0}]
             lappend drawn $device

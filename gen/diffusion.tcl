@@ -29,7 +29,8 @@ proc ks::junction_length {template model_a model_b} {
     return [expr {max($length, [dict get $template vth_gap_hvt])}]
 }
 
-# Contact column pitch terms for a device of length l
+# Gate centre to contact-column centre for a device of length l. The template's
+# sd_length is the kit generator's gate-to-contact gap, contact and gap again.
 proc ks::half_pitch_of {template l} {
     return [expr {$l / 2.0 + [dict get $template sd_length] / 2.0}]
 }
