@@ -36,7 +36,8 @@ proc ks::half_pitch_of {template l} {
 }
 
 # Left contact column of every group; a group placed after another abuts it and
-# shares its last column, moved right by any extra Vth spacing
+# shares its last column, moved right by any extra Vth spacing, or further where
+# the group asks for a longer gap (to line its gates up with the other row)
 proc ks::group_positions {template table} {
     set groups [dict get $table groups]
     set positions [dict create]
@@ -53,8 +54,12 @@ proc ks::group_positions {template table} {
                 set last [lindex [dict get $groups $previous order] end]
                 set first [lindex [dict get $entry order] 0]
                 set devices [dict get $table devices]
-                set extra [expr {[ks::junction_length $template [dict get $devices $last device] \
-                    [dict get $devices $first device]] - [dict get $template sd_length]}]
+                set length [ks::junction_length $template [dict get $devices $last device] \
+                    [dict get $devices $first device]]
+                if {[dict exists $entry gap]} {
+                    set length [expr {max($length, [dict get $entry gap])}]
+                }
+                set extra [expr {$length - [dict get $template sd_length]}]
                 dict set positions $group [expr {[ks::group_right $template $table $previous [dict get $positions $previous]] + $extra}]
             }
             set pending [lsearch -all -inline -not -exact $pending $group]
@@ -135,8 +140,9 @@ proc ks::group_chains {table} {
     return $chains
 }
 
-# Source and drain area and perimeter of every device (um2, um). A shared column is
-# split evenly between its two devices; an end column also counts its far edge.
+# Source and drain area and perimeter of every device (um2, um). The perimeter runs
+# all round a column, gate edges included, and a shared column is split evenly
+# between its two devices, as Magic's extraction does.
 proc ks::diffusion_geometry {template table} {
     set devices [dict get $table devices]
     set groups [dict get $table groups]
@@ -148,9 +154,15 @@ proc ks::diffusion_geometry {template table} {
 
     foreach chain [ks::group_chains $table] {
         set fingers {}
+        set gaps {}
         set left [expr {[dict exists $groups [lindex $chain 0] left] ? [dict get $groups [lindex $chain 0] left] : ""}]
         foreach member $chain {
             set sequence [ks::group_sequence $table $member $left]
+            set gap [expr {[dict exists $groups $member gap] ? [dict get $groups $member gap] : 0}]
+            foreach finger $sequence {
+                lappend gaps $gap
+                set gap 0
+            }
             lappend fingers {*}$sequence
             set left [lindex $sequence end 2]
         }
@@ -161,6 +173,7 @@ proc ks::diffusion_geometry {template table} {
             if {$before ne "" && $after ne ""} {
                 set length [ks::junction_length $template \
                     [dict get $devices [lindex $before 0] device] [dict get $devices [lindex $after 0] device]]
+                set length [expr {max($length, [lindex $gaps $index])}]
                 set owners [list [list [lindex $before 0] [lindex $before 2]] [list [lindex $after 0] [lindex $after 1]]]
                 set shared 1
             } elseif {$before ne ""} {
@@ -177,7 +190,7 @@ proc ks::diffusion_geometry {template table} {
                 set w [dict get $devices $device w]
                 set terminal [expr {$net eq [dict get $devices $device s] ? "s" : "d"}]
                 set area [expr {$w * $length * ($shared ? 0.5 : 1.0)}]
-                set perimeter [expr {$shared ? $length : 2 * $length + $w}]
+                set perimeter [expr {(2 * $length + 2 * $w) * ($shared ? 0.5 : 1.0)}]
                 dict set geometry $device a$terminal [expr {[dict get $geometry $device a$terminal] + $area}]
                 dict set geometry $device p$terminal [expr {[dict get $geometry $device p$terminal] + $perimeter}]
             }

@@ -155,6 +155,10 @@ proc ks::read_table {path template} {
         if {[dict exists $entry after] && ![dict exists $table groups [dict get $entry after]]} {
             error "cell table $path: group $group comes after unknown group [dict get $entry after]"
         }
+        if {[dict exists $entry gap] && (![dict exists $entry after] || ![ks::is_number [dict get $entry gap]] \
+                || [dict get $entry gap] < [dict get $template sd_length] - 1e-9)} {
+            error "cell table $path: group $group has a gap that is not a number of at least [dict get $template sd_length] um after another group"
+        }
         set types {}
         foreach device [dict get $entry order] {
             if {![dict exists $table devices $device]} {

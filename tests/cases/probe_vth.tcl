@@ -14,9 +14,9 @@ dict create \
     } \
     groups {
         n_lvt {x 0.47 order MN1 left X}
-        n_std {x 1.035 order MN2 left M}
+        n_std {after n_lvt order MN2}
         p_hvt {x 0.47 order MP1 left VPWR}
-        p_std {x 1.035 order MP2 left X}
+        p_std {after p_hvt gap 0.415 order MP2}
     } \
     gates {A {0.69 1.80} B {1.255 1.80}} \
     wires {
