@@ -3,7 +3,7 @@
 
 The mixed-Vth library paper (Leakage Optimization Using Transistor-Level Dual Threshold Voltage Cell Library, section 3.1) shows on a 130 nm NAND2 that a transistor on no critical arc can take the high Vth without moving the gate's delay, while the gate leaks less. We repeat that reasoning on a SKY130 NAND2 drawn from the cell table in study/nand2/nand2.tcl. MN2 is the top nfet (gate A2, next to Y) and MN1 the bottom one (gate A1). Each of the four devices is a diffusion group of its own, so the assigner enumerates all 16 assignments, with the diffusion between MN1 and MN2 stretched to 0.415 um wherever their Vth differ.
 
-Figures come from `make assign` at commit b29ddac, at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews, on schematic-level netlists. The fast NAND2 has nfet_01v8_lvt and pfet_01v8 devices, and raising a device's Vth means nfet_01v8 or pfet_01v8_hvt.
+Figures come from `make assign` at commit 3c5d052, at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews, on schematic-level netlists. The fast NAND2 has nfet_01v8_lvt and pfet_01v8 devices, and raising a device's Vth means nfet_01v8 or pfet_01v8_hvt.
 
 ## Timing arcs
 
@@ -11,24 +11,24 @@ In the form of the paper's Table 1, with one device raised where the worst arc s
 
 | A1 | A2 | Y | fast delay (ps) | delay with MN1 raised (ps) |
 |---|---|---|---|---|
-| 0 to 1 | 1 | 1 to 0 | 56.55 | 70.36 |
-| 1 | 0 to 1 | 1 to 0 | 58.09 | 59.98 |
-| 1 to 0 | 1 | 0 to 1 | 84.30 | 84.86 |
-| 1 | 1 to 0 | 0 to 1 | 77.65 | 77.70 |
+| 0 to 1 | 1 | 1 to 0 | 57.08 | 70.96 |
+| 1 | 0 to 1 | 1 to 0 | 58.53 | 60.41 |
+| 1 to 0 | 1 | 0 to 1 | 84.76 | 85.36 |
+| 1 | 1 to 0 | 0 to 1 | 78.05 | 78.09 |
 
-The worst arc of the fast NAND2 is A1 fall, at 84.30 ps.
+The worst arc of the fast NAND2 is A1 fall, at 84.76 ps.
 
 ## One device raised
 
 | raised device | worst arc (ps) | change of the worst arc | mean leakage (pW) | change of leakage |
 |---|---|---|---|---|
-| none | 84.30 | | 254 | |
-| MP2 | 97.23 | +15.3% | 128 | -49.5% |
-| MP1 | 105.85 | +25.6% | 128 | -49.5% |
-| MN2 | 85.48 | +1.4% | 253 | -0.3% |
-| MN1 | 84.86 | +0.7% | 253 | -0.2% |
+| none | 84.76 | | 254 | |
+| MP2 | 97.78 | +15.4% | 128 | -49.5% |
+| MP1 | 106.55 | +25.7% | 128 | -49.5% |
+| MN2 | 85.98 | +1.4% | 253 | -0.3% |
+| MN1 | 85.36 | +0.7% | 253 | -0.2% |
 
-MN1 is on no critical arc: raising it moves the worst arc by 1% or less. Raising MN1 moves it by +0.66%, as in the paper, and cuts the mean leakage from 254 pW to 253 pW (0.2% less).
+MN1 is on no critical arc: raising it moves the worst arc by 1% or less. Raising MN1 moves it by +0.71%, as in the paper, and cuts the mean leakage from 254 pW to 253 pW (0.2% less).
 
 The saving is far smaller than the paper's, because here the pfets carry the leakage. With both pfets at pfet_01v8_hvt the mean falls to 2.75 pW, while raising both nfets (variant SSSS) leaves it at 252 pW. The pfets drive the rise arcs, one of which is the worst arc, so neither can be raised without slowing the gate.
 
@@ -38,19 +38,19 @@ Letters follow the groups n1 (MN1), n2 (MN2), p1 (MP1) and p2 (MP2): L is lvt, S
 
 | variant | A1 rise (ps) | A2 rise (ps) | A1 fall (ps) | A2 fall (ps) | worst (ps) | mean leakage (pW) |
 |---|---|---|---|---|---|---|
-| LLSS | 56.55 | 58.09 | 84.30 | 77.65 | 84.30 | 254 |
-| LLSH | 56.91 | 58.29 | 84.68 | 97.23 | 97.23 | 128 |
-| LLHS | 56.88 | 58.49 | 105.85 | 78.07 | 105.85 | 128 |
-| LLHH | 56.76 | 58.16 | 105.83 | 97.21 | 105.83 | 2.75 |
-| LSSS | 60.48 | 70.97 | 85.48 | 77.87 | 85.48 | 253 |
-| LSSH | 60.87 | 71.33 | 85.86 | 97.92 | 97.92 | 127 |
-| LSHS | 60.85 | 71.37 | 107.58 | 78.29 | 107.58 | 127 |
-| LSHH | 60.73 | 71.20 | 107.56 | 97.89 | 107.56 | 1.93 |
-| SLSS | 70.36 | 59.98 | 84.86 | 77.70 | 84.86 | 253 |
-| SLSH | 70.72 | 60.18 | 85.24 | 97.30 | 97.30 | 128 |
-| SLHS | 70.78 | 60.38 | 107.02 | 78.12 | 107.02 | 128 |
-| SLHH | 70.66 | 60.05 | 106.99 | 97.27 | 106.99 | 2.15 |
-| SSSS | 73.47 | 72.98 | 85.25 | 77.92 | 85.25 | 252 |
-| SSSH | 73.88 | 73.37 | 85.62 | 97.99 | 97.99 | 127 |
-| SSHS | 73.93 | 73.41 | 107.60 | 78.34 | 107.60 | 127 |
-| SSHH | 73.80 | 73.23 | 107.58 | 97.96 | 107.58 | 1.45 |
+| LLSS | 57.08 | 58.53 | 84.76 | 78.05 | 84.76 | 254 |
+| LLSH | 57.49 | 58.79 | 85.18 | 97.78 | 97.78 | 128 |
+| LLHS | 57.46 | 58.99 | 106.55 | 78.52 | 106.55 | 128 |
+| LLHH | 57.28 | 58.58 | 106.44 | 97.67 | 106.44 | 2.75 |
+| LSSS | 61.11 | 71.43 | 85.98 | 78.28 | 85.98 | 253 |
+| LSSH | 61.56 | 71.85 | 86.41 | 98.49 | 98.49 | 127 |
+| LSHS | 61.54 | 71.89 | 108.34 | 78.76 | 108.34 | 127 |
+| LSHH | 61.34 | 71.64 | 108.23 | 98.38 | 108.23 | 1.93 |
+| SLSS | 70.96 | 60.41 | 85.36 | 78.09 | 85.36 | 253 |
+| SLSH | 71.38 | 60.68 | 85.79 | 97.85 | 97.85 | 128 |
+| SLHS | 71.43 | 60.88 | 107.77 | 78.57 | 107.77 | 128 |
+| SLHH | 71.24 | 60.47 | 107.65 | 97.74 | 107.65 | 2.15 |
+| SSSS | 74.08 | 73.47 | 85.71 | 78.33 | 85.71 | 252 |
+| SSSH | 74.54 | 73.92 | 86.14 | 98.56 | 98.56 | 127 |
+| SSHS | 74.59 | 73.95 | 108.31 | 78.82 | 108.31 | 127 |
+| SSHH | 74.39 | 73.70 | 108.20 | 98.45 | 108.20 | 1.45 |

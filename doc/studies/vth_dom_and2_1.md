@@ -3,7 +3,7 @@
 
 The assigner starts from dom_and2_1_fast, the rule-based fast cell, and splits it into its dynamic stage and its output inverter. Every Vth choice of each part's diffusion groups is simulated at schematic level with the other part fast, with the source and drain geometry that the generator draws for that choice. A variant that breaks a dynamic margin or the precharge bound is rejected before any pruning. The survivors of each part are pruned on delay and leakage, every pair of survivors is simulated again as a whole cell, and the least leaky cell within the penalty becomes dom_and2_1_mixed.
 
-Figures come from `make assign` at commit 96e4648 with uncommitted changes, on the netlists that `assign/netlist.tcl` writes from the cell table.
+Figures come from `make assign` at commit 3c5d052, on the netlists that `assign/netlist.tcl` writes from the cell table.
 
 Delays are at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews. Leakage is the mean over every input state with CLK low and with CLK high, at tt_025C_1v80. The precharge arc (CLK falling to Y falling) is at ss_100C_1v60 and must finish within 1.0 ns. The margins are the specification's keeper_hold (at least 95% at ff_100C_1v95), evaluate (at most 500 ps at ss_100C_1v60, -40 and 100 C) and, where the cell has a charge-sharing sequence, charge_share (at most 10%). The penalty on the critical arc is 20%. The minimum-supply row is not simulated here; signoff judges it on the drawn cells.
 
@@ -22,49 +22,49 @@ Adding the survivors' delays and leakages gives 20 pairs, of which 18 are not do
 
 | variant | worst evaluate delay of the part (ps) | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) |
 |---|---|---|---|---|---|
-| LLLHH | 42.3 | 381.3 | 1.38 | 3.98 | 2.68 |
-| LLSHH | 51.9 | 388.0 | 0.131 | 3.98 | 2.05 |
-| SLLHH | 53.5 | 384.9 | 1.13 | 2.82 | 1.98 |
-| SLSHH | 55.1 | 391.1 | 0.115 | 2.82 | 1.47 |
-| SSSHH | 57.9 | 389.7 | 0.105 | 2.17 | 1.14 |
+| LLLHH | 42.9 | 387.9 | 1.39 | 3.98 | 2.68 |
+| LLSHH | 52.6 | 394.8 | 0.133 | 3.98 | 2.06 |
+| SLLHH | 54.1 | 391.7 | 1.13 | 2.82 | 1.98 |
+| SLSHH | 55.9 | 398.2 | 0.118 | 2.82 | 1.47 |
+| SSSHH | 58.6 | 396.3 | 0.107 | 2.17 | 1.14 |
 
 ## Surviving inverter variants
 
 | variant | worst evaluate delay of the part (ps) | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) |
 |---|---|---|---|---|---|
-| LS | 52.3 | 356.7 | 545 | 409 | 477 |
-| LH | 70.4 | 351.4 | 2.58 | 2.31 | 2.45 |
-| SS | 52.7 | 381.3 | 545 | 409 | 477 |
-| SH | 71.0 | 375.7 | 2.58 | 1.95 | 2.27 |
+| LS | 53.0 | 362.7 | 545 | 409 | 477 |
+| LH | 71.3 | 357.4 | 2.59 | 2.31 | 2.45 |
+| SS | 53.5 | 387.9 | 545 | 409 | 477 |
+| SH | 71.9 | 382.1 | 2.59 | 1.95 | 2.27 |
 
 ## Whole cells
 
-The fast cell's critical arc is 95.0 ps, so the penalty allows 114.0 ps.
+The fast cell's critical arc is 96.4 ps, so the penalty allows 115.7 ps.
 
 | variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fast | B_A | 95.0 | +0.0% | 381.3 | 546 | 412 | 479 | 100.0 | 117.6 | reference |
-| LLLHH/LS | B_A | 94.0 | -1.1% | 356.7 | 546 | 413 | 479 | 100.0 | 116.5 | leakier than the chosen |
-| LLLHH/LH | B_A | 109.7 | +15.4% | 351.4 | 3.97 | 6.29 | 5.13 | 100.0 | 122.0 | leakier than the chosen |
-| LLLHH/SS | B_A | 95.0 | +0.0% | 381.3 | 546 | 412 | 479 | 100.0 | 117.6 | leakier than the chosen |
-| LLLHH/SH | B_A | 111.0 | +16.8% | 375.7 | 3.97 | 5.93 | 4.95 | 100.0 | 123.3 | **chosen** |
-| LLSHH/LS | CLK_A_B | 102.5 | +7.8% | 363.2 | 545 | 413 | 479 | 100.0 | 119.7 | leakier than the chosen |
-| LLSHH/LH | CLK_A_B | 118.0 | +24.2% | 357.9 | 2.72 | 6.29 | 4.5 | 100.0 | 125.7 | over the penalty |
-| LLSHH/SS | CLK_A_B | 103.5 | +8.9% | 388.0 | 545 | 412 | 479 | 100.0 | 120.8 | leakier than the chosen |
-| LLSHH/SH | CLK_A_B | 119.3 | +25.5% | 382.4 | 2.72 | 5.93 | 4.32 | 100.0 | 127.1 | over the penalty |
-| SLLHH/LS | A_B | 105.2 | +10.7% | 360.2 | 546 | 412 | 479 | 100.0 | 125.7 | leakier than the chosen |
-| SLLHH/LH | A_B | 120.9 | +27.2% | 354.9 | 3.71 | 5.14 | 4.43 | 100.0 | 132.2 | over the penalty |
-| SLLHH/SS | A_B | 106.3 | +11.8% | 384.9 | 546 | 411 | 479 | 100.0 | 127.1 | leakier than the chosen |
-| SLLHH/SH | A_B | 122.3 | +28.7% | 379.2 | 3.71 | 4.78 | 4.25 | 100.0 | 133.7 | over the penalty |
-| SLSHH/LS | CLK_A_B | 106.3 | +11.9% | 366.3 | 545 | 412 | 478 | 100.0 | 129.1 | leakier than the chosen |
-| SLSHH/LH | CLK_A_B | 122.1 | +28.4% | 360.9 | 2.7 | 5.14 | 3.92 | 100.0 | 136.0 | over the penalty |
-| SLSHH/SS | CLK_A_B | 107.4 | +13.0% | 391.1 | 545 | 411 | 478 | 100.0 | 130.5 | leakier than the chosen |
-| SLSHH/SH | CLK_A_B | 123.4 | +29.9% | 385.4 | 2.7 | 4.78 | 3.74 | 100.0 | 137.6 | over the penalty |
-| SSSHH/LS | B_A | 110.6 | +16.4% | 365.0 | 545 | 411 | 478 | 100.0 | 141.9 | leakier than the chosen |
-| SSSHH/LH | B_A | 126.8 | +33.4% | 359.7 | 2.69 | 4.49 | 3.59 | 100.0 | 149.6 | over the penalty |
-| SSSHH/SS | B_A | 111.7 | +17.6% | 389.7 | 545 | 411 | 478 | 100.0 | 143.4 | leakier than the chosen |
-| SSSHH/SH | B_A | 128.2 | +34.9% | 384.0 | 2.69 | 4.13 | 3.41 | 100.0 | 151.3 | over the penalty |
+| fast | B_A | 96.4 | +0.0% | 387.9 | 546 | 412 | 479 | 100.0 | 119.3 | reference |
+| LLLHH/LS | B_A | 95.3 | -1.1% | 362.7 | 546 | 413 | 479 | 100.0 | 118.2 | leakier than the chosen |
+| LLLHH/LH | B_A | 111.3 | +15.4% | 357.4 | 3.97 | 6.29 | 5.13 | 100.0 | 123.8 | leakier than the chosen |
+| LLLHH/SS | B_A | 96.4 | +0.0% | 387.9 | 546 | 412 | 479 | 100.0 | 119.3 | leakier than the chosen |
+| LLLHH/SH | B_A | 112.6 | +16.8% | 382.1 | 3.97 | 5.93 | 4.95 | 100.0 | 125.1 | **chosen** |
+| LLSHH/LS | CLK_A_B | 103.9 | +7.8% | 369.5 | 545 | 413 | 479 | 100.0 | 121.3 | leakier than the chosen |
+| LLSHH/LH | CLK_A_B | 119.6 | +24.1% | 364.1 | 2.72 | 6.29 | 4.51 | 100.0 | 127.5 | over the penalty |
+| LLSHH/SS | CLK_A_B | 104.9 | +8.8% | 394.8 | 545 | 412 | 479 | 100.0 | 122.5 | leakier than the chosen |
+| LLSHH/SH | CLK_A_B | 120.9 | +25.4% | 389.1 | 2.72 | 5.93 | 4.33 | 100.0 | 128.9 | over the penalty |
+| SLLHH/LS | A_B | 106.5 | +10.5% | 366.5 | 546 | 412 | 479 | 100.0 | 127.9 | leakier than the chosen |
+| SLLHH/LH | A_B | 122.5 | +27.0% | 361.2 | 3.72 | 5.14 | 4.43 | 100.0 | 134.3 | over the penalty |
+| SLLHH/SS | A_B | 107.6 | +11.6% | 391.7 | 546 | 411 | 479 | 100.0 | 129.2 | leakier than the chosen |
+| SLLHH/SH | A_B | 123.8 | +28.5% | 386.0 | 3.72 | 4.78 | 4.25 | 100.0 | 135.8 | over the penalty |
+| SLSHH/LS | CLK_A_B | 107.9 | +12.0% | 372.8 | 545 | 412 | 478 | 100.0 | 131.1 | leakier than the chosen |
+| SLSHH/LH | CLK_A_B | 123.9 | +28.5% | 367.4 | 2.7 | 5.14 | 3.92 | 100.0 | 138.2 | over the penalty |
+| SLSHH/SS | CLK_A_B | 109.0 | +13.1% | 398.2 | 545 | 411 | 478 | 100.0 | 132.5 | leakier than the chosen |
+| SLSHH/SH | CLK_A_B | 125.3 | +29.9% | 392.4 | 2.7 | 4.78 | 3.74 | 100.0 | 139.8 | over the penalty |
+| SSSHH/LS | B_A | 112.1 | +16.3% | 371.0 | 545 | 411 | 478 | 100.0 | 143.8 | leakier than the chosen |
+| SSSHH/LH | B_A | 128.5 | +33.3% | 365.6 | 2.69 | 4.49 | 3.59 | 100.0 | 151.6 | over the penalty |
+| SSSHH/SS | B_A | 113.2 | +17.4% | 396.3 | 545 | 411 | 478 | 100.0 | 145.3 | leakier than the chosen |
+| SSSHH/SH | B_A | 129.9 | +34.8% | 390.5 | 2.69 | 4.13 | 3.41 | 100.0 | 153.3 | over the penalty |
 
 ## Choice
 
-dom_and2_1_mixed takes variant LLLHH/SH. It is the least leaky whole cell that keeps every margin and the precharge bound within the 20% penalty. Its mean leakage is 4.95 pW against 479 pW for the fast cell (99.0% less), and its critical arc is 111.0 ps against 95.0 ps (+16.8%).
+dom_and2_1_mixed takes variant LLLHH/SH. It is the least leaky whole cell that keeps every margin and the precharge bound within the 20% penalty. Its mean leakage is 4.95 pW against 479 pW for the fast cell (99.0% less), and its critical arc is 112.6 ps against 96.4 ps (+16.8%).
