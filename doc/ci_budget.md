@@ -11,7 +11,7 @@ CI must finish within 60 minutes on a 2-core machine. Each job below was timed o
 | Vth assigner on three domino cells and the NAND2 study | `make -j2 assign` | 213.4 s |
 | unit tests, with signoff's DRC and LVS on the probes | `tclsh tests/all.tcl` | 40.0 s |
 | sign-off, with its two faults | `signoff run signoff/keeperslice.toml` | 21.8 s |
-| whole CI run | `bash .ci/run` | 328 s |
+| whole CI run | `bash .ci/run` | 299 s (at commit e20b38a) |
 
 ## Characterisation per cell and corner
 
