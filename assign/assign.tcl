@@ -180,7 +180,7 @@ proc ks::assign {root cell table_out study_out} {
         dict set parts $part [ks::score_part $work $template $table $part $params $corners $options $limits]
     }
 
-    # step 4: reject failing variants, prune each part, combine, prune again on the estimate
+    # step 4: reject failing variants, prune each part, combine; the estimated prune is reported only
     set survivors [dict create]
     foreach part {dynamic inverter} {
         dict set survivors $part [ks::part_survivors [dict get $parts $part items]]
