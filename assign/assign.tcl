@@ -18,9 +18,7 @@ proc ks::run_assign_decks {work decks template variants params options} {
     foreach {tag corner blocks} $decks {
         set folder [file join $work $tag]
         file mkdir $folder
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-        close $handle
+        ks::write_spiceinit $folder
         ks::assign_deck [file join $folder deck.sp] $template $variants $corner $::env(PDK_ROOT) $options $params $blocks
         file delete [file join $folder status]
         append script "(cd '$folder' && ngspice -b deck.sp > out.txt 2>&1; echo \$? > status) & "
@@ -230,9 +228,7 @@ proc ks::assign {root cell table_out study_out} {
     set summary [dict create cell $cell parts $parts survivors $survivors combinations $combinations \
         estimated $estimated confirmed $confirmed chosen $chosen reference $reference params $params \
         limits $limits mixed_name $mixed_name]
-    set handle [open [file join $work summary.tcl] w]
-    puts $handle $summary
-    close $handle
+    ks::write_text [file join $work summary.tcl] $summary
     ks::write_study $study_out $summary
     return $summary
 }
@@ -260,10 +256,7 @@ proc ks::write_table {path table first_line} {
     }
     set last [lindex $lines end]
     lset lines end [string range $last 0 end-2]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $path [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -293,7 +293,5 @@ proc ks::assign_deck {path template variants corner pdk_root options params bloc
         }
     }
     lappend lines "echo KS end" "quit" ".endc" ".end"
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $path [join $lines \n]
 }

@@ -52,9 +52,7 @@ proc ks::nand2_deck {path template variants corner pdk_root options params} {
         }
     }
     lappend lines "echo KS end" "quit" ".endc" ".end"
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $path [join $lines \n]
 }
 
 proc ks::read_nand2_log {path} {
@@ -90,9 +88,7 @@ proc ks::nand2_study {root out} {
     set work [file join $root build assign nand2]
     file delete -force $work
     file mkdir $work
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $handle
+    ks::write_spiceinit $work
     ks::nand2_deck [file join $work nand2.sp] $template $variants $corner $::env(PDK_ROOT) $options $params
     if {[catch {exec -ignorestderr sh -c "cd '$work' && ngspice -b nand2.sp > nand2.txt 2>&1"} message]} {
         error "ngspice failed on the NAND2 study (see $work/nand2.txt): $message"
@@ -196,10 +192,7 @@ proc ks::write_nand2 {root out rows} {
         set arcs [dict get $row arcs]
         lappend lines "| [dict get $row code] | [format %.2f [expr {[dict get $arcs A1rise] * 1e12}]] | [format %.2f [expr {[dict get $arcs A2rise] * 1e12}]] | [format %.2f [expr {[dict get $arcs A1fall] * 1e12}]] | [format %.2f [expr {[dict get $arcs A2fall] * 1e12}]] | [format %.2f [expr {[dict get $row worst] * 1e12}]] | [ks::f3 [dict get $row leakage]] |"
     }
-    file mkdir [file dirname $out]
-    set handle [open $out w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $out [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -112,7 +112,5 @@ proc ks::write_study {path summary} {
     set slower [expr {([dict get $chosen delay] / $reference - 1) * 100}]
     lappend lines "" "## Choice" ""
     lappend lines "[dict get $summary mixed_name] takes variant [dict get $chosen code]. It is the least leaky whole cell that keeps every margin and the precharge bound within the $penalty% penalty. Its mean leakage is [ks::f3 [dict get $chosen leakage]] pW against [ks::f3 [dict get $fast leakage]] pW for the fast cell ([format %.1f $saving]% less), and its critical arc is [ks::f1 [dict get $chosen delay]] ps against [ks::f1 $reference] ps ([format %+.1f $slower]%)."
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $path [join $lines \n]
 }

@@ -28,9 +28,7 @@ proc ks::characterise {root cell corner_name} {
     set work [file join $root build char $cell $corner_name]
     file delete -force $work
     file mkdir $work
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $handle
+    ks::write_spiceinit $work
     set plan [ks::cell_plan $table]
     set options [ks::read_spice_options [file join $root signoff keeperslice.toml]]
     set run [list ks::run_grid $work $cell $table $corner $plan $netlist $::env(PDK_ROOT) $options]
@@ -54,9 +52,7 @@ proc ks::characterise {root cell corner_name} {
     dict set result cell $cell
     dict set result corner $corner
     dict set result plan $plan
-    set handle [open [file join $work results.tcl] w]
-    puts $handle $result
-    close $handle
+    ks::write_text [file join $work results.tcl] $result
     return $result
 }
 

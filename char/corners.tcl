@@ -5,12 +5,7 @@ namespace eval ks {}
 # Every table of one name in a TOML file ("[[corner]]" or "[spice]"), as a list of
 # dicts of raw values with their line numbers. Only "key = value" lines are read.
 proc ks::toml_tables {path header} {
-    if {![file isfile $path]} {
-        error "configuration $path: no such file"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [ks::read_text $path configuration] \n]
     set tables {}
     set current {}
     set inside 0

@@ -38,12 +38,7 @@ proc ks::markdown_table {header rows} {
 }
 
 proc ks::read_lef_size {path cell} {
-    if {![file isfile $path]} {
-        error "LEF $path: no such file"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [ks::read_text $path LEF]
     if {![regexp "MACRO\\s+$cell\\s" $text]} {
         error "LEF $path: no macro $cell"
     }
@@ -347,10 +342,7 @@ proc ks::write_datasheet {root cell out png} {
     # layout
     lappend lines "## Layout" "" "!\[$cell layout\]($png)"
 
-    file mkdir [file dirname $out]
-    set handle [open $out w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $out [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -9,12 +9,7 @@ namespace eval ks {
 # The corner section of the kit's combined library, with its files given in full
 proc ks::model_lines {pdk_root process} {
     set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "models: $library: no such file"
-    }
-    set handle [open $library r]
-    set text [read $handle]
-    close $handle
+    set text [ks::read_text $library models]
     set lines {}
     set inside 0
     foreach line [split $text \n] {
@@ -134,7 +129,10 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
     }
     lappend lines "echo KS end" "quit" ".endc" ".end"
 
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $path [join $lines \n]
+}
+
+# Every ngspice run reads this from its own folder
+proc ks::write_spiceinit {folder} {
+    ks::write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
 }

@@ -129,12 +129,7 @@ proc ks::write_liberty {root corner_name out cells} {
     foreach cell $cells {
         set table [ks::read_table [file join $root cells $cell.tcl] $template]
         set path [file join $root build char $cell $corner_name results.tcl]
-        if {![file isfile $path]} {
-            error "$path: no such file (characterise $cell at $corner_name first)"
-        }
-        set handle [open $path r]
-        set result [read $handle]
-        close $handle
+        set result [ks::read_text $path "results of $cell at $corner_name (characterise it first)"]
         foreach key {slews loads plan leakage arcs pins} {
             if {[catch {dict exists $result $key} present] || !$present} {
                 error "$path: no $key in the results"
@@ -187,10 +182,7 @@ proc ks::write_liberty {root corner_name out cells} {
         "        index_2 ([ks::lib_list $loads]);" \
         "    \}"
     lappend lines {*}$body "\}"
-    file mkdir [file dirname $out]
-    set handle [open $out w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $out [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

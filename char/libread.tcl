@@ -4,12 +4,7 @@ namespace eval ks {}
 
 # Groups become {kind name attributes children}; attributes keep their raw text
 proc ks::parse_liberty {path} {
-    if {![file isfile $path]} {
-        error "Liberty $path: no such file"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [ks::read_text $path Liberty]
     regsub -all {/\*.*?\*/} $text {} text
     regsub -all {\\\n} $text { } text
 

@@ -52,12 +52,7 @@ proc ks::worst_table {tables} {
 # The "KS" lines of one of our ngspice logs, each as its words after "KS" (empty
 # fields kept, where a measure found nothing), once the run is seen to have finished
 proc ks::read_records {path} {
-    if {![file isfile $path]} {
-        error "ngspice output $path: no such file"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [ks::read_text $path "ngspice output"]
     set records {}
     set started 0
     set ended 0

@@ -72,10 +72,7 @@ proc ks::write_verilog {root liberty_path cell out} {
     }
     lappend lines "endmodule" "`endcelldefine"
 
-    file mkdir [file dirname $out]
-    set handle [open $out w]
-    puts $handle [join $lines \n]
-    close $handle
+    ks::write_text $out [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -18,6 +18,4 @@ END %s
 
 END LIBRARY
 } $site [dict get $template site_width] [dict get $template height] $site]
-set handle [open $out_path w]
-puts -nonewline $handle $text
-close $handle
+ks::write_text $out_path [string trimright $text \n]

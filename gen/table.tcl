@@ -18,15 +18,29 @@ namespace eval ks {
     }
 }
 
-# Evaluate a table file in a safe interpreter so that a garbled file can only
-# fail, never run commands or touch the filesystem.
-proc ks::load_dict {path what} {
+# Whole text of a file, or an error naming what it was meant to be
+proc ks::read_text {path what} {
     if {![file isfile $path]} {
         error "$what $path: no such file"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Write lines of text, making the folder first
+proc ks::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# Evaluate a table file in a safe interpreter so that a garbled file can only
+# fail, never run commands or touch the filesystem.
+proc ks::load_dict {path what} {
+    set text [ks::read_text $path $what]
     set sandbox [interp create -safe]
     set failed [catch {$sandbox eval $text} value]
     interp delete $sandbox

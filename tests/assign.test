@@ -113,9 +113,7 @@ proc operating_point {table state phase} {
     set work [file join [temporaryDirectory] leak_[string map {" " _} $state]_$phase]
     file delete -force $work
     file mkdir $work
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $handle
+    ks::write_spiceinit $work
     set supplies [dict create]
     foreach device [dict get $table parts dynamic] {
         dict set supplies $device VPWR_D
@@ -150,9 +148,7 @@ test leakage-second-simulation {the assigner's mean leakage of dom_and2_1_fast p
     set work [file join [temporaryDirectory] assign_leak]
     file delete -force $work
     file mkdir $work
-    set handle [open [file join $work .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $handle
+    ks::write_spiceinit $work
     set params [ks::load_dict [file join $root assign params.tcl] settings]
     ks::assign_deck [file join $work deck.sp] $template [list $table] $typical $::env(PDK_ROOT) \
         [ks::read_spice_options [file join $root signoff keeperslice.toml]] $params {leak}

@@ -55,6 +55,7 @@ test log-no-crossing {an output that never crosses its threshold fails the chara
     set work [file join [temporaryDirectory] stuck]
     file delete -force $work
     file mkdir $work
+    ks::write_spiceinit $work
     set table {name inv_1 ports {A Y VGND VPWR} function {Y !A}}
     set plan [ks::cell_plan $table]
     set grid {slews {0.1} loads {0.01}}
