@@ -72,7 +72,7 @@ The plan for keeperslice was given to reviewers who had no part in it, and each 
      - low
      - A2 is the top device, next to X, and takes the carry.
      - The charge_share bench, and the carry arc in the assigner's results.
-     - Partly addressed. A2 is the top device next to X in the dom_ao21 tables, and the assigner simulates the droop of the A2-high, A1-low sequence at every corner (2.6% at tt, 4.5% at ss in the sizing study). The charge_share bench on the extracted cells waits for their layout.
+     - Partly addressed. A2 is the top device next to X in the dom_ao21 tables, and the assigner simulates the droop of the A2-high, A1-low sequence at every corner (2.4% at tt, 4.1% at ss and 1.5% at ff in the sizing study at commit f51f62f). The charge_share bench on the extracted cells waits for their layout.
    * - DR11
      - The cell list gave dom_ao21 9 devices while the assigner counted 6 plus 2. A secondary precharge doubles the enumeration to 128 variants.
      - low
