@@ -1,5 +1,4 @@
-# Vth assigner for one domino cell: tclsh assign/assign.tcl CELL TABLE_OUT STUDY_OUT
-# CELL names the rule-based fast table cells/CELL.tcl
+# Vth assigner for one domino cell, in three stages that make runs around the ngspice runs
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -12,46 +11,26 @@ foreach part {netlist bench score prune} {
     source [file join $here $part.tcl]
 }
 
-# Write the decks, then run them side by side, each in a folder of its own
-proc ks::run_assign_decks {work decks template variants params options} {
-    set script {}
-    foreach {tag corner blocks} $decks {
-        set folder [file join $work $tag]
-        file mkdir $folder
-        ks::write_spiceinit $folder
-        ks::assign_deck [file join $folder deck.sp] $template $variants $corner $::env(PDK_ROOT) $options $params $blocks
-        file delete [file join $folder status]
-        append script "(cd '$folder' && ngspice -b deck.sp > out.txt 2>&1; echo \$? > status) & "
-    }
-    append script wait
-    exec -ignorestderr sh -c $script
-    set records [dict create]
-    foreach {tag corner blocks} $decks {
-        set folder [file join $work $tag]
-        set status [file join $folder status]
-        if {![file exists $status]} {
-            error "ngspice left no exit status for $tag"
-        }
-        set handle [open $status r]
-        set code [string trim [read $handle]]
-        close $handle
-        if {$code ne "0"} {
-            error "ngspice failed on $tag with exit status $code (see $folder/out.txt)"
-        }
-        dict set records $tag [ks::read_assign_log [file join $folder out.txt]]
-    }
-    return $records
+namespace eval ks {
+    variable run_tags {score slow hot}
 }
 
-# Figures of every variant of a list, from one deck per corner
-proc ks::measure_variants {work tag template variants corners params options} {
+# The three decks of one list of variants: delays and leakage at the scoring corner,
+# precharge and evaluate at the slow one, keeper hold at the hot one
+proc ks::variant_decks {tag corners params} {
+    return [list ${tag}_score [dict get $corners [dict get $params score_corner]] {arcs leak share} \
+        ${tag}_slow [dict get $corners [dict get $params precharge_corner]] {precharge evaluate share} \
+        ${tag}_hot [dict get $corners [dict get $params hold_corner]] {hold share}]
+}
+
+# Figures of every variant of a list, from the logs of its three decks
+proc ks::measure_variants {work tag variants corners params} {
+    variable run_tags
     set score [dict get $corners [dict get $params score_corner]]
     set slow [dict get $corners [dict get $params precharge_corner]]
     set hot [dict get $corners [dict get $params hold_corner]]
     set shares [dict exists [lindex $variants 0] charge_share]
-    set decks [list ${tag}_score $score {arcs leak share} ${tag}_slow $slow {precharge evaluate share} \
-        ${tag}_hot $hot {hold share}]
-    set records [ks::run_assign_decks $work $decks $template $variants $params $options]
+    set records [ks::read_run_logs $work [lmap run $run_tags {string cat $tag _ $run}]]
     set runs [dict create score [dict get $records ${tag}_score] slow [dict get $records ${tag}_slow] \
         hot [dict get $records ${tag}_hot]]
 
@@ -143,12 +122,17 @@ proc ks::fast_assignment {table groups} {
     return $assignment
 }
 
-# Score every variant of one part with the other part fast
-proc ks::score_part {work template table part params corners options limits} {
+proc ks::part_variants {table part} {
     set groups [ks::part_groups $table [dict get $table parts $part]]
     set assignments [ks::enumerate $table $groups]
     set variants [lmap assignment $assignments {ks::apply_assignment $table $assignment}]
-    set figures [ks::measure_variants $work $part $template $variants $corners $params $options]
+    return [list $groups $assignments $variants]
+}
+
+# Every variant of one part with the other part fast, from its decks' logs
+proc ks::score_part {work table part params corners limits} {
+    lassign [ks::part_variants $table $part] groups assignments variants
+    set figures [ks::measure_variants $work $part $variants $corners $params]
     set items {}
     foreach assignment $assignments figure $figures {
         lappend items [dict create code [ks::variant_code $assignment] assignment $assignment \
@@ -158,27 +142,41 @@ proc ks::score_part {work template table part params corners options limits} {
     return [dict create groups $groups items $items]
 }
 
-proc ks::assign {root cell table_out study_out} {
-    set template [ks::read_template [file join $root template ks12t.tcl]]
-    set table [ks::read_table [file join $root cells $cell.tcl] $template]
-    set corners [ks::read_corners [file join $root signoff keeperslice.limits.toml]]
-    set limits [ks::read_spec_limits [file join $root signoff keeperslice.limits.toml]]
-    set options [ks::read_spice_options [file join $root signoff keeperslice.toml]]
-    set params [ks::load_dict [file join $root assign params.tcl] "assigner settings"]
+# Inputs of every stage, read again by each so that no stage keeps state
+proc ks::assign_setup {root cell} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set work [file join $root build assign $cell]
+    set setup [dict create root $root cell $cell work [file join $root build assign $cell]]
+    dict set setup template [ks::read_template [file join $root template ks12t.tcl]]
+    dict set setup table [ks::read_table [file join $root cells $cell.tcl] [dict get $setup template]]
+    dict set setup corners [ks::read_corners [file join $root signoff keeperslice.limits.toml]]
+    dict set setup limits [ks::read_spec_limits [file join $root signoff keeperslice.limits.toml]]
+    dict set setup options [ks::read_spice_options [file join $root signoff keeperslice.toml]]
+    dict set setup params [ks::load_dict [file join $root assign params.tcl] "assigner settings"]
+    return $setup
+}
+
+# Stage 1: the decks of both parts, every variant of each with the other part fast
+proc ks::assign_part_decks {root cell} {
+    set setup [ks::assign_setup $root $cell]
+    dict with setup {}
     file delete -force $work
     file mkdir $work
+    foreach part {dynamic inverter} {
+        set variants [lindex [ks::part_variants $table $part] 2]
+        ks::write_run_decks $work [ks::variant_decks $part $corners $params] $template $variants $params $options
+    }
+}
 
-    # steps 1 to 3: split, enumerate and score each part
+# Steps 1 to 4 from the part logs: split, enumerate, score, reject failing variants,
+# prune each part and combine. The estimated prune is reported only.
+proc ks::assign_candidates {setup} {
+    dict with setup {}
     set parts [dict create]
     foreach part {dynamic inverter} {
-        dict set parts $part [ks::score_part $work $template $table $part $params $corners $options $limits]
+        dict set parts $part [ks::score_part $work $table $part $params $corners $limits]
     }
-
-    # step 4: reject failing variants, prune each part, combine; the estimated prune is reported only
     set survivors [dict create]
     foreach part {dynamic inverter} {
         dict set survivors $part [ks::part_survivors [dict get $parts $part items]]
@@ -193,11 +191,29 @@ proc ks::assign {root cell table_out study_out} {
     foreach combination $combinations {
         lappend candidates $combination
     }
-
-    # step 5: confirm every combination as a whole cell, margins first, then the penalty
     set cells [lmap candidate $candidates {
         ks::apply_assignment $table [concat [dict get $candidate dynamic] [dict get $candidate inverter]]}]
-    set figures [ks::measure_variants $work cell $template $cells $corners $params $options]
+    return [dict create parts $parts survivors $survivors combinations $combinations \
+        estimated $estimated candidates $candidates cells $cells]
+}
+
+# Stage 2: the decks of every candidate as a whole cell
+proc ks::assign_cell_decks {root cell} {
+    set setup [ks::assign_setup $root $cell]
+    set found [ks::assign_candidates $setup]
+    dict with setup {}
+    ks::write_run_decks $work [ks::variant_decks cell $corners $params] $template [dict get $found cells] $params $options
+}
+
+# Stage 3: step 5, every combination confirmed as a whole cell, margins first, then
+# the penalty, and the least leaky cell within it becomes the mixed table
+proc ks::assign {root cell table_out study_out} {
+    set setup [ks::assign_setup $root $cell]
+    set found [ks::assign_candidates $setup]
+    dict with setup {}
+    dict with found {}
+
+    set figures [ks::measure_variants $work cell $cells $corners $params]
     set confirmed {}
     foreach candidate $candidates figure $figures {
         lappend confirmed [dict merge $candidate [dict create figure $figure \
@@ -229,7 +245,7 @@ proc ks::assign {root cell table_out study_out} {
         estimated $estimated confirmed $confirmed chosen $chosen reference $reference params $params \
         limits $limits mixed_name $mixed_name]
     ks::write_text [file join $work summary.tcl] $summary
-    ks::write_study $study_out $summary
+    ks::write_study $study_out $summary [ks::run_note $root [file join build assign [file tail $study_out]]]
     return $summary
 }
 
@@ -260,12 +276,22 @@ proc ks::write_table {path table first_line} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh assign/assign.tcl CELL TABLE_OUT STUDY_OUT"
-        exit 2
+    set usage "usage: tclsh assign/assign.tcl part-decks CELL | cell-decks CELL | choose CELL TABLE_OUT STUDY_OUT"
+    set command [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    switch -- $command/[llength $arguments] {
+        part-decks/1 { set script {ks::assign_part_decks $root {*}$arguments} }
+        cell-decks/1 { set script {ks::assign_cell_decks $root {*}$arguments} }
+        choose/3 {
+            source [file join $here study.tcl]
+            set script {ks::assign $root {*}$arguments}
+        }
+        default {
+            puts stderr $usage
+            exit 2
+        }
     }
-    source [file join $here study.tcl]
-    if {[catch {ks::assign $root {*}$argv} message]} {
+    if {[catch $script message]} {
         puts stderr "assign: $message"
         exit 1
     }

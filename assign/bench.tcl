@@ -1,5 +1,4 @@
-# Benches of the assigner: many variants of one cell side by side in one deck,
-# driven by shared input sources
+# Assigner benches: many variants of one cell side by side in one deck
 
 namespace eval ks {}
 
@@ -295,3 +294,25 @@ proc ks::assign_deck {path template variants corner pdk_root options params bloc
     lappend lines "echo KS end" "quit" ".endc" ".end"
     ks::write_text $path [join $lines \n]
 }
+
+# One folder per deck under work, each with its own .spiceinit; make runs ngspice in
+# each folder as a target of its own. decks is a list of {tag corner blocks}.
+proc ks::write_run_decks {work decks template variants params options} {
+    foreach {tag corner blocks} $decks {
+        set folder [file join $work $tag]
+        file delete -force $folder
+        file mkdir $folder
+        ks::write_spiceinit $folder
+        ks::assign_deck [file join $folder deck.sp] $template $variants $corner $::env(PDK_ROOT) $options $params $blocks
+    }
+}
+
+# Records of each deck's ngspice log, by tag
+proc ks::read_run_logs {work tags} {
+    set records [dict create]
+    foreach tag $tags {
+        dict set records $tag [ks::read_assign_log [file join $work $tag ngspice.txt]]
+    }
+    return $records
+}
+

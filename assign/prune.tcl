@@ -4,8 +4,10 @@ namespace eval ks {}
 
 # The critical arc of a domino cell is its worst evaluate arc; the precharge arc has
 # a bound of its own and is never picked here. arcs: list of {name kind delay}.
+# An arc that never switches ("none") is the worst, but only once every delay is checked.
 proc ks::critical_arc {arcs} {
     set worst {}
+    set stuck {}
     foreach arc $arcs {
         lassign $arc name kind delay
         if {$kind eq "precharge"} continue
@@ -13,11 +15,18 @@ proc ks::critical_arc {arcs} {
             error "arc $name has unknown kind $kind"
         }
         if {$delay eq "none"} {
-            return [list $name none]
+            if {$stuck eq ""} {
+                set stuck [list $name none]
+            }
+            continue
         }
+        ks::figure $delay "delay of arc $name"
         if {$worst eq "" || $delay > [lindex $worst 1]} {
             set worst [list $name $delay]
         }
+    }
+    if {$stuck ne ""} {
+        return $stuck
     }
     if {$worst eq ""} {
         error "no evaluate arc to pick the critical arc from"
@@ -27,19 +36,40 @@ proc ks::critical_arc {arcs} {
 
 # a dominates b when it is no worse in delay and leakage and better in one
 proc ks::dominates {a b} {
+    foreach pair [list $a $b] {
+        if {[llength $pair] != 2} {
+            error "{$pair} is not a pair of delay and leakage"
+        }
+        foreach value $pair what {delay leakage} {
+            ks::figure $value "$what of {$pair}"
+        }
+    }
     lassign $a delay_a leak_a
     lassign $b delay_b leak_b
     return [expr {$delay_a <= $delay_b && $leak_a <= $leak_b && ($delay_a < $delay_b || $leak_a < $leak_b)}]
 }
 
+# Delay and leakage of an item, both numbers
+proc ks::item_figures {item} {
+    set name [expr {[dict exists $item code] ? "variant [dict get $item code]" : "an item"}]
+    set pair {}
+    foreach key {delay leakage} {
+        if {![dict exists $item $key]} {
+            error "$name has no $key"
+        }
+        lappend pair [ks::figure [dict get $item $key] "$key of $name"]
+    }
+    return $pair
+}
+
 # Items are dicts with delay and leakage; the ones no other item dominates stay, in order
 proc ks::prune {items} {
+    set pairs [lmap item $items {ks::item_figures $item}]
     set kept {}
-    foreach item $items {
-        set pair [list [dict get $item delay] [dict get $item leakage]]
+    foreach item $items pair $pairs {
         set dominated 0
-        foreach other $items {
-            if {[ks::dominates [list [dict get $other delay] [dict get $other leakage]] $pair]} {
+        foreach other $pairs {
+            if {[ks::dominates $other $pair]} {
                 set dominated 1
                 break
             }
@@ -67,20 +97,24 @@ proc ks::part_survivors {items} {
 proc ks::combine {dynamic inverter} {
     set combinations {}
     foreach first $dynamic {
+        lassign [ks::item_figures $first] delay_first leak_first
         foreach second $inverter {
+            lassign [ks::item_figures $second] delay_second leak_second
             lappend combinations [dict create \
                 code "[dict get $first code]/[dict get $second code]" \
                 dynamic [dict get $first assignment] inverter [dict get $second assignment] \
-                delay [expr {[dict get $first delay] + [dict get $second delay]}] \
-                leakage [expr {[dict get $first leakage] + [dict get $second leakage]}]]
+                delay [expr {$delay_first + $delay_second}] leakage [expr {$leak_first + $leak_second}]]
         }
     }
     return $combinations
 }
 
 proc ks::within_penalty {delay reference percent} {
+    ks::figure $reference "reference delay"
+    ks::figure $percent "penalty"
     if {$delay eq "none"} {
         return 0
     }
+    ks::figure $delay "delay"
     return [expr {$delay <= $reference * (1.0 + $percent / 100.0) + 1e-9}]
 }

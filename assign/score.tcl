@@ -13,6 +13,17 @@ proc ks::measured {text what} {
     return [expr {double($text)}]
 }
 
+# A figure that must be a finite number; an empty one is missing
+proc ks::figure {value what} {
+    if {$value eq ""} {
+        error "$what is missing"
+    }
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        error "$what is '$value', not a number"
+    }
+    return $value
+}
+
 # Records as a dict: kind -> list of word lists; a short record is padded with empty
 # fields (no crossing), a long one is garbled
 proc ks::read_assign_log {path} {
@@ -105,21 +116,25 @@ proc ks::variant_records {records kind variant position} {
     return $found
 }
 
-# Greatest of a list where "none" (no crossing) is worse than any number
+# Greatest of a list where "none" (no crossing) is worse than any number. Every
+# value is checked before a "none" is returned, so that a garbled one never hides.
 proc ks::worst_or_none {values} {
+    if {[llength $values] == 0} {
+        error "no value to pick the worst from"
+    }
     set worst {}
+    set crossing 1
     foreach value $values {
         if {$value eq "none"} {
-            return none
+            set crossing 0
+            continue
         }
+        ks::figure $value "value"
         if {$worst eq "" || $value > $worst} {
             set worst $value
         }
     }
-    if {$worst eq ""} {
-        error "no value to pick the worst from"
-    }
-    return $worst
+    return [expr {$crossing ? $worst : "none"}]
 }
 
 # CLK falling to Y falling, in ps

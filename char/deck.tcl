@@ -35,11 +35,19 @@ proc ks::fmt {value} {
     return [format %.6g $value]
 }
 
-# A PWL list holding every input at its side value, with one input ramping at t0
+# PWL points of one input: from_value until t0, then a ramp to to_value. When t0 is 0
+# its point is left out, since ngspice warns about a repeated time.
 proc ks::pwl {vdd from_value to_value t0 ramp} {
-    set v0 [expr {$from_value * $vdd}]
-    set v1 [expr {$to_value * $vdd}]
-    return [list 0 [ks::fmt $v0] [ks::fmt $t0] [ks::fmt $v0] [ks::fmt [expr {$t0 + $ramp}]] [ks::fmt $v1]]
+    if {$t0 < 0 || $ramp <= 0} {
+        error "PWL ramp of $ramp s at $t0 s: the ramp must be positive and start at or after 0"
+    }
+    set v0 [ks::fmt [expr {$from_value * $vdd}]]
+    set v1 [ks::fmt [expr {$to_value * $vdd}]]
+    set points [list 0 $v0]
+    if {$t0 > 0} {
+        lappend points [ks::fmt $t0] $v0
+    }
+    return [list {*}$points [ks::fmt [expr {$t0 + $ramp}]] $v1]
 }
 
 proc ks::source_name {pin} {
@@ -96,6 +104,10 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
                 lappend lines "alter @[ks::source_name $from]\[pwl\] = \[ [ks::pwl $vdd $start [expr {1 - $start}] $settle $ramp] \]"
                 set load_index 0
                 foreach load [dict get $grid loads] {
+                    # Past the ramp we allow 1 ns for the cell's own delay, five ramps for the
+                    # current a slow input still draws, and 40 ps per fF, about four time constants
+                    # of the weakest pull-up (inv_1 at ss, near 10 kOhm). The supply charge of
+                    # inv_1 at ss then moves by less than 0.2% when the window is doubled or more.
                     set stop [expr {$settle + $ramp + 1e-9 + 5 * $ramp + 40e3 * $load * 1e-12}]
                     set step [expr {min(5e-12, $ramp / 20.0)}]
                     set tag "${grid_tag}_${arc_index}_${case_index}_${slew_index}_${load_index}"
@@ -132,7 +144,10 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
     ks::write_text $path [join $lines \n]
 }
 
-# Every ngspice run reads this from its own folder
+# Every ngspice run reads this from its own folder. ng_nomodcheck skips ngspice's BSIM
+# parameter range check, as the kit's own ngspice init does. Without it the results and
+# run time are the same, but ngspice writes a warning file into the run folder (a
+# negative Eta0 in an nfet bin at ff).
 proc ks::write_spiceinit {folder} {
     ks::write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
 }

@@ -38,13 +38,75 @@ proc ks::lib_table {indent name slews loads values} {
     return $lines
 }
 
-proc ks::lib_cell {template table result} {
+proc ks::slew_limit {grid} {
+    if {![dict exists $grid max_slew] || ![ks::is_number [dict get $grid max_slew]] || [dict get $grid max_slew] <= 0} {
+        error "char/grid.tcl: max_slew must be a positive number of ns"
+    }
+    return [dict get $grid max_slew]
+}
+
+# Largest load of the index at which every transition table of the output stays within
+# the slew limit. We stop at the first load that breaks it, so every smaller load is within
+# the limit even where a table is not monotonic.
+proc ks::max_capacitance {cell pin arcs slews loads limit} {
+    set tables {}
+    foreach arc $arcs {
+        if {[dict get $arc to] ne $pin} continue
+        set arc_name "$cell [dict get $arc from] to $pin"
+        set found 0
+        foreach name {rise_transition fall_transition} {
+            if {![dict exists $arc tables $name]} continue
+            set values [dict get $arc tables $name]
+            if {[catch {llength $values} rows] || $rows != [llength $slews]} {
+                error "$arc_name: $name does not have one row per slew"
+            }
+            foreach row $values {
+                if {[catch {llength $row} columns] || $columns != [llength $loads]} {
+                    error "$arc_name: $name does not have one value per load"
+                }
+                foreach value $row {
+                    if {![ks::is_number $value]} {
+                        error "$arc_name: $name has a value '$value' that is not a number"
+                    }
+                }
+            }
+            lappend tables $values
+            incr found
+        }
+        if {$found == 0} {
+            error "$arc_name: no transition table"
+        }
+    }
+    if {[llength $tables] == 0} {
+        error "$cell $pin: no arc with a transition table"
+    }
+
+    set chosen {}
+    for {set column 0} {$column < [llength $loads]} {incr column} {
+        set worst [tcl::mathfunc::max {*}[concat {*}[lmap values $tables {
+            lmap row $values {lindex $row $column}
+        }]]]
+        if {$worst > $limit} break
+        set chosen [lindex $loads $column]
+    }
+    if {$chosen eq ""} {
+        error "$cell $pin: transition is above the slew limit of $limit ns even at the least load [lindex $loads 0] pF"
+    }
+    return $chosen
+}
+
+proc ks::lib_cell {template table result limit} {
     set cell [dict get $table name]
     set width [expr {[dict get $table sites] * [dict get $template site_width]}]
     set area [expr {$width * [dict get $template height]}]
     set slews [dict get $result slews]
     set loads [dict get $result loads]
     set plan [dict get $result plan]
+
+    # Refuse a limit past the slew index, because a tool would extrapolate every table up to it
+    if {$limit > [tcl::mathfunc::max {*}$slews]} {
+        error "$cell: the slew limit of $limit ns lies past the largest slew of its tables"
+    }
     set leakage [dict get $result leakage]
     set mean [expr {[tcl::mathop::+ 0.0 {*}[lmap entry $leakage {lindex $entry 1}]] / [llength $leakage]}]
 
@@ -78,12 +140,15 @@ proc ks::lib_cell {template table result} {
         lappend lines "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
             "            capacitance : [ks::lib_number [expr {max($rise, $fall)}]];" \
             "            rise_capacitance : [ks::lib_number $rise];" \
-            "            fall_capacitance : [ks::lib_number $fall];" "        \}"
+            "            fall_capacitance : [ks::lib_number $fall];" \
+            "            max_transition : [ks::lib_number $limit];" "        \}"
     }
     foreach pin [dict get $plan outputs] {
+        set capacitance [ks::max_capacitance $cell $pin [dict get $result arcs] $slews $loads $limit]
         lappend lines "        pin (\"$pin\") \{" "            direction : output;" \
             "            function : \"[dict get $table function $pin]\";" \
-            "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
+            "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
+            "            max_capacitance : [ks::lib_number $capacitance];"
         foreach arc [dict get $result arcs] {
             if {[dict get $arc to] ne $pin} continue
             set tables [dict get $arc tables]
@@ -125,6 +190,7 @@ proc ks::write_liberty {root corner_name out cells} {
     set grid [ks::load_dict [file join $root char grid.tcl] grid]
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
+    set limit [ks::slew_limit $grid]
     set body {}
     foreach cell $cells {
         set table [ks::read_table [file join $root cells $cell.tcl] $template]
@@ -135,7 +201,7 @@ proc ks::write_liberty {root corner_name out cells} {
                 error "$path: no $key in the results"
             }
         }
-        lappend body {*}[ks::lib_cell $template $table $result]
+        lappend body {*}[ks::lib_cell $template $table $result $limit]
     }
 
     set lines [list "/* Generated by char/liberty.tcl from ngspice runs on the netlists of signoff extract; do not edit */"]
@@ -157,7 +223,7 @@ proc ks::write_liberty {root corner_name out cells} {
         "    slew_upper_threshold_pct_rise : 80;" \
         "    slew_upper_threshold_pct_fall : 80;" \
         "    slew_derate_from_library : 1;" \
-        "    default_max_transition : 1.5;" \
+        "    default_max_transition : [ks::lib_number $limit];" \
         "    nom_process : 1;" \
         "    nom_temperature : [ks::lib_number $temp];" \
         "    nom_voltage : [ks::lib_number $vdd];" \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for keeperslice was given to reviewers who had no part in it, and each row below is a fault they could show on it, with the fix that is now written into the architecture. The last row comes from a second reading of the plan, in which the cases were worked out by reading alone and nothing was simulated.
+The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, and DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan for keeperslice was given to reviewers who had no part in it, and each 
    * - DR1
      - At tt with a 5 fF load the precharge arc of dom_ao21 takes 150 to 200 ps and the evaluate arc 77 ps, so a picker that takes the worst arc picks precharge. A variant with the whole evaluate path at high Vth then slows the carry arc by 35%, yet its score rises by only 1.7% and it wins.
      - high
-     - The critical arc of a domino cell is its worst evaluate arc, and the penalty is measured against the rule-based fast cell. The precharge arc has a bound of its own and must finish within 1 ns at ss (the architecture, section The Vth assigner).
+     - The critical arc of a domino cell is its worst evaluate arc, and the penalty is measured against the rule-based fast cell. The precharge arc has a bound of its own and must finish within 1 ns at ss (specification, section Vth assignment).
      - The picker test with the precharge arc largest, and the assigner's table for dom_ao21 with evaluate and precharge arcs listed apart.
      - Addressed for the assigner. The picker takes the worst evaluate arc and never the precharge arc (tests/assign.test, critical-precharge), and each study page lists the evaluate and precharge arcs apart with the penalty against the fast cell.
    * - DR2
@@ -72,11 +72,11 @@ The plan for keeperslice was given to reviewers who had no part in it, and each 
      - low
      - A2 is the top device, next to X, and takes the carry.
      - The charge_share bench, and the carry arc in the assigner's results.
-     - Partly addressed. A2 is the top device next to X in the dom_ao21 tables, and the assigner simulates the droop of the A2-high, A1-low sequence at every corner (2.4% at tt, 4.1% at ss and 1.5% at ff in the sizing study at commit f51f62f). The charge_share bench on the extracted cells waits for their layout.
+     - Partly addressed. A2 is the top device next to X in the dom_ao21 tables, and the assigner simulates the droop of the A2-high, A1-low sequence at every corner (2.4% at tt, 4.1% at ss and 1.5% at ff, Sizing of the fast domino cells, section Charge sharing in dom_ao21). The charge_share bench on the extracted cells waits for their layout.
    * - DR11
      - The cell list gave dom_ao21 9 devices while the assigner counted 6 plus 2. A secondary precharge doubles the enumeration to 128 variants.
      - low
-     - dom_ao21 has 8 devices, or 9 with a secondary precharge, and the cell list and the assigner section of the architecture both say so.
+     - dom_ao21 has 8 devices, or 9 with a secondary precharge, and the cell list and the assigner count them alike.
      - The variant count in the assigner's study of dom_ao21.
      - Addressed for the assigner. The study page of dom_ao21_1 gives 64 dynamic-stage and 4 inverter variants from 6 and 2 diffusion groups.
    * - R2-1
@@ -85,3 +85,82 @@ The plan for keeperslice was given to reviewers who had no part in it, and each 
      - Precharge time and the dynamic margins (keeper hold, evaluate, charge sharing) are measured while scoring, and failing variants are rejected before any pruning step.
      - tests/assign.test (survivors-margin-first) and every assigner run in CI.
      - Fixed. Precharge time and the dynamic margins are measured while scoring, and a variant that breaks one is rejected before any pruning step (ks::part_survivors, tests/assign.test survivors-margin-first). Every pair of part survivors is then simulated as a whole cell and judged on its margins before the penalty and the choice.
+   * - DR12
+     - ``make`` on a clean clone left six files changed, because every study page and datasheet named the checked-out commit, so no committed page could equal its rebuild. signoff's rebuilt check covered only lef/ and lib/, so a stale Verilog model, mixed table or page went through.
+     - high
+     - A generated page names its run by the make target and a SHA-256 digest of its source files. Every committed file that a project script writes has a make target and a rebuilt entry: LEF, Liberty, Verilog, the mixed tables, the study pages (the sizing study too) and the datasheets with their pictures. ``make test`` builds all of them.
+     - signoff's rebuilt check, and ``git status`` after ``make`` on a clean clone.
+     - Fixed. ``ks::run_note`` writes the target and digest, and signoff/keeperslice.toml has a rebuilt entry for each kind of generated file.
+   * - DR13
+     - ``make -j2`` ran three ngspice processes at once, because the assigner started its three corner decks side by side inside one make job. The characteriser also ran two passes inside one job, and its decks gave 12 "non-increasing PWL time points" warnings.
+     - medium
+     - Every ngspice process is a make target of its own, listed in one static rule. The assigner, the characteriser and both studies write their decks in one stage and read the logs in the next. A held input's PWL no longer repeats time 0.
+     - doc/ci_budget.md on 2 cores, and tests/char.test (pwl-held, deck-pwl-rising, and the stage tests first-stage, refine-stage and results-stage).
+     - Fixed.
+   * - DR14
+     - The leakage score averages both clock phases. With CLK high and X discharged, dom_and2_1 fast and mixed leak alike (8.17 pW), so the mixed cell's 16.8% evaluate penalty buys nothing in that state, and the three mixed cells differ from the fast ones only in the output pfet.
+     - high
+     - The sleep study measures three states per cell and the discharging vector on the datapath and chooses by measurement. The study pages add each variant's leakage in the chosen state, and the comparison report says which cells the datapath uses and why.
+     - The sleep study and the comparison report.
+     - Open. It waits for the drawn domino cells.
+   * - DR15
+     - The first block with its gaps left empty fails the kit's DRC 27 times (nwell.2a between the 0.19 um well overhangs, nwell.1 across flipped rows). Fillers placed after ``global_connect`` leave 1,422 supply pins unconnected, and a 5-row core fails PDN-0185.
+     - high
+     - tap_1 fills every gap of the first block, ``global_connect`` runs after filling, the core has at least 8 rows and its origin lies on the 0.46 by 0.34 um grid.
+     - signoff's routed check.
+     - Open. It waits for the block flow.
+   * - DR16
+     - No output pin had max_capacitance. inv_1's tables end at 0.12 pF, where its rise transition is 1.27 ns, and OpenSTA and repair_design extrapolated past them without a word.
+     - medium
+     - Every output pin carries max_capacitance and every input pin max_transition, from the tables' own range and the slew limit of the specification (section Characterisation).
+     - tests/liberty.test (lib-maxcap-past, lib-maxcap-at and the other lib-maxcap cases, and lib-sta-past-table, where OpenSTA flags a 0.2 pF load on inv_1).
+     - Fixed for inv_1 at every corner.
+   * - DR17
+     - The pruner with strict ``<`` in both figures passed every test, because no test had a tie. A garbled figure was compared as a string, so ``8O`` was picked as the worst arc and a delay of ``1x2`` survived the prune.
+     - medium
+     - Tie cases in both orders, and garbled or missing figures raise an error in the picker, the pruner and the penalty.
+     - tests/assign.test (dominates-tie-delay, prune-tie-leakage and their neighbours, critical-garbled-last, prune-garbled-first and the other garbled and missing cases).
+     - Fixed.
+   * - DR18
+     - The assigner's second leakage check built its netlist with the assigner's own writer, so a netlist error could not show, and nothing checked the assigner's delays.
+     - medium
+     - A hand-written netlist and deck of one variant, whose mean leakage and worst evaluate arc are compared with the assigner's tightly enough to catch a factor of 2 or a swapped edge.
+     - tests/assign.test (hand-deck-second-simulation, within 1% in delay and leakage).
+     - Fixed for dom_and2_1_mixed.
+   * - DR19
+     - The NAND2 page printed "as in the paper" whatever the measurement, and said MN1 was on no critical arc while its own table showed that raising MN1 slows A1 rising from 57.1 to 71.0 ps.
+     - medium
+     - Every sentence of the page is written from the measured figures. MN1 is off the worst arc, and the arcs it slows are named.
+     - The NAND2 study page and tests/nand2.test.
+     - Fixed.
+   * - DR20
+     - Sleep leakage measured only over 256 random vectors misses the sleep state that may win. With random data about half the carries stay high, about 2.2 nW against 0.2 nW in the chosen state.
+     - high
+     - Two sleep figures for both adders, over the 256 vectors in the chosen phase and at the sleep vector with the inputs held there.
+     - The comparison report.
+     - Open. It waits for the datapath and the report.
+   * - DR21
+     - The xor2 analysis named one state (h = 0, c = 1), which holds only for s_i, while h_i sees (1, 1) with another B pfet off. With both B pfets fast, h_i leaks 129 pW and s_i 505 pW, and the eight h_i cells would leak five times as much as all 24 domino cells.
+     - high
+     - The sleep study lists every xor2 instance's state under the sleep vector, its off fast devices and the raised variant's leakage.
+     - The sleep study.
+     - Open. It waits for xor2_1.
+   * - DR22
+     - A page that names the last commit to change its inputs cannot equal its rebuild in the very commit that changes them.
+     - medium
+     - Pages name a digest of their input files only.
+     - signoff's rebuilt check.
+     - Fixed with DR12.
+   * - DR23
+     - The sizing page was written outside ``make`` and named a commit and a wall time, so it could not be rebuilt or compared.
+     - medium
+     - study/sizing/run.tcl writes the whole page from its ngspice logs through make, with no wall time. Timings go to doc/ci_budget.md.
+     - signoff's rebuilt check on doc/studies/sizing.md.
+     - Fixed.
+   * - DR24
+     - A transient average against a DC operating point fails a factor-of-2 check in a stacked state, because a floating stack node takes about 1 ms to settle.
+     - medium
+     - One leakage figure is checked against a hand sum of the off devices' currents.
+     - The sleep study.
+     - Open. It waits for the sleep study.
+

@@ -56,7 +56,7 @@ Template
      -
    * - taps
      - none in logic cells; tap_1 placed by ``tapcell -distance 14``
-     - taps then stand 27.6 apart in a row and alternate rows are offset, so every point of a well is within 15 of a tap of that well, which is signoff's ``tap_distance_um`` for sky130
+     - taps then stand 27.6 apart in the inner rows, with alternate rows offset by 13.8, and 13.8 apart in the first and last rows, so every point of a well is within 15 of a tap of that well, which is signoff's ``tap_distance_um`` for sky130
 
 Vth implants
 ------------
@@ -170,6 +170,10 @@ Liberty is written for every corner above from our own ngspice runs on the netli
      - input charge over the edge divided by VDD, at the middle slew and the smallest load, the larger of rise and fall
    * - leakage
      - VDD times the VPWR current at a DC operating point, one ``leakage_power`` per input state, and their mean as ``cell_leakage_power``
+   * - slew limit
+     - 1.5 ns, the largest slew of the index, written as ``max_transition`` on every input pin and as ``default_max_transition``
+   * - max_capacitance
+     - on every output pin, the largest load of the index below the first load at which any transition table of that output, at any slew of the index, passes the slew limit (each datasheet gives it per corner). A tool then flags an overload instead of extrapolating past the tables
    * - Verilog delays
      - the typical corner's ``cell_rise`` and ``cell_fall`` at a slew of 0.08 ns and a load of 0.004 pF
 
@@ -240,6 +244,12 @@ The mixed variants of the domino cells come from the assigner, which follows the
    * - Vth choices
      - n groups nfet_01v8_lvt or nfet_01v8, p groups pfet_01v8 or pfet_01v8_hvt
      - one Vth per diffusion group
+   * - pairs of part survivors
+     - every pair simulated as a whole cell
+     - the paper (section 3.3, step 2) simulates only the pairs that survive a prune on the summed part figures. We report that estimate and simulate every pair, because each part is measured with the other part fast
+   * - mixed variants
+     - one per cell, the least leaky within the penalty
+     - the paper keeps every variant that no other dominates as a library cell. We draw one and list every survivor in the cell's study page
 
 Sign-off bars
 -------------

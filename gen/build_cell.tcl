@@ -63,6 +63,10 @@ proc ks::draw_taps {template table width} {
     set taps [dict get $table taps]
     set height [dict get $template height]
     set half [expr {[dict get $template rail_li_width] / 2.0}]
+
+    # A tap is only as wide as one licon, so the contact stops 0.12 short of each end
+    # of the tap (licon.7). The li1 strap then runs 0.08 past the contact's far end,
+    # the li.5 overlap of a contact that has none at its sides.
     foreach {kind rect} $taps {
         lassign $rect x1 y1 x2 y2
         switch -- $kind {

@@ -37,6 +37,37 @@ proc ks::write_text {path text} {
     close $handle
 }
 
+# SHA-256 over the named files (paths relative to root), each hashed with its path,
+# so a page can name its inputs without naming a commit
+proc ks::input_digest {root paths} {
+    package require sha256
+    if {[llength $paths] == 0} {
+        error "no input files to take a digest of"
+    }
+    set lines {}
+    foreach path [lsort -unique $paths] {
+        set full [file join $root $path]
+        if {![file isfile $full]} {
+            error "input $path: no such file"
+        }
+        set handle [open $full rb]
+        set data [read $handle]
+        close $handle
+        lappend lines "$path [sha2::sha256 -hex $data]"
+    }
+    return [sha2::sha256 -hex [join $lines \n]]
+}
+
+# How a generated page names its run: the make target and a digest of the inputs
+# that make lists for it in KS_INPUTS
+proc ks::run_note {root target} {
+    if {![info exists ::env(KS_INPUTS)] || [string trim $::env(KS_INPUTS)] eq ""} {
+        error "KS_INPUTS is not set, so the page cannot name its inputs (build it with make)"
+    }
+    set digest [ks::input_digest $root $::env(KS_INPUTS)]
+    return "`make $target` on inputs with SHA-256 digest `[string range $digest 0 15]`"
+}
+
 # Evaluate a table file in a safe interpreter so that a garbled file can only
 # fail, never run commands or touch the filesystem.
 proc ks::load_dict {path what} {

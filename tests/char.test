@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach part {corners plan deck measure libread} {
+foreach part {corners plan deck measure libread characterise} {
     source [file join $root char $part.tcl]
 }
 set corners [ks::read_corners [file join $root signoff keeperslice.limits.toml]]
@@ -66,6 +66,256 @@ test log-no-crossing {an output that never crosses its threshold fails the chara
     file delete -force $work
     set records
 } -match glob -result {*a measure is missing*}
+
+# table assembly
+
+set inverter [ks::cell_plan {name inv_1 ports {A Y VGND VPWR} function {Y !A}}]
+
+# Records of inv_1's two cases on one grid, in the shape ks::read_log returns. Delays
+# and slews step with the point, and the energy above the load's own charge is 2 fJ per
+# step of slew (rise) or load (fall) at 2 V.
+proc synthetic_records {tag slews loads} {
+    set records [dict create arc {} leak {0 1e-9 1 3e-9}]
+    foreach c {0 1} {
+        for {set s 0} {$s < [llength $slews]} {incr s} {
+            for {set l 0} {$l < [llength $loads]} {incr l} {
+                set load [lindex $loads $l]
+                set supply [expr {$c == 0 ? -0.001e-12 * ($l + 1) : -($load * 2 + 0.001 * ($s + 1)) * 1e-12}]
+                dict set records arc [list $tag 0 $c $s $l] [dict create window 1e-9 \
+                    delay [expr {(0.1 * ($s + 1) + 0.01 * ($l + 1) + $c) * 1e-9}] \
+                    at_low 1e-9 at_high [expr {(1 + 0.05 * ($s + 1) + 0.02 * ($l + 1)) * 1e-9}] \
+                    supply_charge $supply input_charge [expr {($c + 1) * ($s + 1) * 1e-15}]]
+            }
+        }
+    }
+    return $records
+}
+
+proc rounded {table} {
+    lmap row $table {lmap value $row {format %.6g $value}}
+}
+
+test reduce-tables {two slews by three loads give exact tables of that shape} -body {
+    set grid {slews {0.1 0.4} loads {0.01 0.02 0.04}}
+    set result [ks::reduce [synthetic_records base {0.1 0.4} {0.01 0.02 0.04}] $inverter {name test vdd 2.0} base $grid]
+    set tables [dict get [lindex [dict get $result arcs] 0] tables]
+    set lines {}
+    foreach name {cell_fall cell_rise fall_transition rise_transition fall_power rise_power} {
+        lappend lines $name [rounded [dict get $tables $name]]
+    }
+    lappend lines pins [dict get $result pins A] leakage [dict get $result leakage]
+} -result {cell_fall {{0.11 0.12 0.13} {0.21 0.22 0.23}} cell_rise {{1.11 1.12 1.13} {1.21 1.22 1.23}} fall_transition {{0.07 0.09 0.11} {0.12 0.14 0.16}} rise_transition {{0.07 0.09 0.11} {0.12 0.14 0.16}} fall_power {{0.001996 0.003996 0.005996} {0.001996 0.003996 0.005996}} rise_power {{0.001996 0.001996 0.001996} {0.003996 0.003996 0.003996}} pins {rise 0.001 fall 0.002} leakage {{{A 0} 2.0} {{A 1} 6.0}}}
+
+test reduce-missing-point {a grid point without a record fails} -body {
+    set records [synthetic_records base {0.1 0.4} {0.01 0.02 0.04}]
+    dict unset records arc {base 0 1 1 2}
+    outcome {ks::reduce $records $inverter {name test vdd 2.0} base {slews {0.1 0.4} loads {0.01 0.02 0.04}}}
+} -result {ngspice output: no record for arc point base 0 1 1 2}
+
+# One run of the refined grid {0.1 0.2 0.4} by {0.01 0.02 0.04}: every record's delay
+# is 100 times the run number plus 10 times the slew's index plus the load's, and 0.5
+# more for the second case
+proc run_records {number name grids leak} {
+    set slews {0.1 0.2 0.4}
+    set loads {0.01 0.02 0.04}
+    set records [dict create arc {} leak $leak]
+    foreach {tag grid} $grids {
+        foreach c {0 1} {
+            set s 0
+            foreach slew [dict get $grid slews] {
+                set l 0
+                foreach load [dict get $grid loads] {
+                    set value [expr {100 * $number + 10 * [lsearch $slews $slew] + [lsearch $loads $load] + 0.5 * $c}]
+                    dict set records arc [list $tag 0 $c $s $l] [dict create window 1e-9 delay $value \
+                        at_low 0.0 at_high 0.0 supply_charge 0.0 input_charge 0.0]
+                    incr l
+                }
+                incr s
+            }
+        }
+    }
+    return [dict create name $name grids $grids records $records]
+}
+
+set first_run [run_records 1 first.txt {base {slews {0.1 0.4} loads {0.01 0.04}} probe {slews 0.2 loads 0.01}} {0 1e-9 1 2e-9}]
+# the refined run repeats the point at 0.1 ns and 0.01 pF, where the first run must win
+set refined_run [run_records 2 refined.txt {row0 {slews 0.1 loads {0.01 0.02}} row1 {slews 0.2 loads {0.02 0.04}} row2 {slews 0.4 loads 0.02}} {0 5e-9 1 6e-9}]
+set refined_grid {slews {0.1 0.2 0.4} loads {0.01 0.02 0.04}}
+
+proc delays {records c} {
+    set table {}
+    foreach s {0 1 2} {
+        lappend table [lmap l {0 1 2} {dict get $records arc [list refined 0 $c $s $l] delay}]
+    }
+    return $table
+}
+
+test assemble-two-runs {the refined grid takes each point from the first run that simulated it, and leakage from the last run} -body {
+    set records [ks::assemble $inverter refined $refined_grid [list $first_run $refined_run]]
+    list [delays $records 0] [delays $records 1] [dict get $records leak]
+} -result {{{100.0 201.0 102.0} {110.0 211.0 212.0} {120.0 221.0 122.0}} {{100.5 201.5 102.5} {110.5 211.5 212.5} {120.5 221.5 122.5}} {0 5e-9 1 6e-9}}
+
+test assemble-missing-first {a point missing from the first run's log fails} -body {
+    set run $first_run
+    dict unset run records arc {base 0 1 1 1}
+    outcome {ks::assemble $inverter refined $refined_grid [list $run $refined_run]}
+} -result {ngspice output first.txt: no record for arc 0 case 1 at slew 0.4 ns and load 0.04 pF (KS arc base 0 1 1 1)}
+
+test assemble-missing-refined {a point missing from the refined run's log fails} -body {
+    set run $refined_run
+    dict unset run records arc {row1 0 0 0 1}
+    outcome {ks::assemble $inverter refined $refined_grid [list $first_run $run]}
+} -result {ngspice output refined.txt: no record for arc 0 case 0 at slew 0.2 ns and load 0.04 pF (KS arc row1 0 0 0 1)}
+
+test assemble-unsimulated {a grid point that no run simulated fails} -body {
+    outcome {ks::assemble $inverter refined {slews {0.1 0.2 0.4} loads {0.01 0.02 0.04 0.08}} [list $first_run $refined_run]}
+} -result {no run simulated arc 0 case 0 at slew 0.1 ns and load 0.08 pF}
+
+test missing-loads {the loads of a slew that no grid of the first run holds} -body {
+    set grids [dict get $first_run grids]
+    list [ks::missing_loads $grids 0.1 {0.01 0.02 0.04}] [ks::missing_loads $grids 0.2 {0.01 0.02 0.04}] \
+        [ks::missing_loads $grids 0.40 {0.01 0.04}]
+} -result {0.02 {0.02 0.04} {}}
+
+# characterisation stages on the logs in tests/cases
+
+# A stage's folder in a scratch copy of build/char/inv_1/tt_025C_1v80: the first run's
+# grid.tcl and log, then the refined run's, each left out when its name is empty
+proc stage_setup {first_log {refined_log {}} {refined_grid char_refined_grid.tcl}} {
+    set setup [ks::char_setup $::root inv_1 tt_025C_1v80]
+    set work [file join [temporaryDirectory] char_stage]
+    file delete -force $work
+    dict set setup work $work
+    dict set setup netlist [file join $::cases inv_stuck.spice]
+    foreach {stage grid log} [list first char_first_grid.tcl $first_log refined $refined_grid $refined_log] {
+        file mkdir [file join $work $stage]
+        if {$grid ne ""} {
+            file copy [file join $::cases $grid] [file join $work $stage grid.tcl]
+        }
+        if {$log ne ""} {
+            file copy [file join $::cases $log] [file join $work $stage ngspice.txt]
+        }
+    }
+    return $setup
+}
+
+proc stage_cleanup {} {
+    file delete -force [file join [temporaryDirectory] char_stage]
+}
+
+proc deck_counts {path} {
+    set text [ks::read_text $path deck]
+    list [regexp -all -line {^tran } $text] [regexp -all -line {^op$} $text]
+}
+
+test first-stage {the first stage clears the folder and writes the base grid with both probes} -body {
+    set setup [stage_setup {}]
+    dict set setup grid {slews {0.1 0.2 0.4 0.8} loads {0.01 0.02 0.04 0.08}}
+    set work [dict get $setup work]
+    ks::write_text [file join $work results.tcl] stale
+    ks::char_first $setup
+    list [file exists [file join $work results.tcl]] [file exists [file join $work refined]] \
+        [string equal [ks::read_text [file join $work first grid.tcl] grid] [ks::read_text [file join $cases char_first_grid.tcl] grid]] \
+        [deck_counts [file join $work first deck.sp]] [file isfile [file join $work first .spiceinit]]
+} -cleanup stage_cleanup -result {0 0 1 {68 2} 1}
+
+test refine-stage {bends at slew 0.2828 and load 0.02828 add both, and the deck holds only the three points the first run left out} -body {
+    set setup [stage_setup char_first.txt]
+    ks::char_refine $setup
+    set folder [file join [dict get $setup work] refined]
+    list [string equal [ks::read_text [file join $folder grid.tcl] grid] [ks::read_text [file join $cases char_refined_grid.tcl] grid]] \
+        [deck_counts [file join $folder deck.sp]] [file isfile [file join $folder .spiceinit]]
+} -cleanup stage_cleanup -result {1 {6 2} 1}
+
+test refine-nothing-added {without a bend the refined deck holds only the leakage states} -body {
+    set setup [stage_setup char_first_flat.txt]
+    ks::char_refine $setup
+    set folder [file join [dict get $setup work] refined]
+    set run [ks::load_dict [file join $folder grid.tcl] grid]
+    list [dict get $run grids] [dict get $run added] [deck_counts [file join $folder deck.sp]]
+} -cleanup stage_cleanup -result {{} {slews {} loads {}} {0 2}}
+
+test refine-garbled {a garbled first log fails the refine stage} -body {
+    outcome {ks::char_refine [stage_setup char_first_garbled.txt]}
+} -cleanup stage_cleanup -result {first run: ngspice output: delay of arc point base 0 0 1 1 is '2.5e-1O', not a number}
+
+test refine-missing {a missing first log fails the refine stage} -body {
+    outcome {ks::char_refine [stage_setup {}]}
+} -cleanup stage_cleanup -match glob -result {first run: ngspice output */char_stage/first/ngspice.txt: no such file}
+
+test results-stage {the results take the points the probes missed from the refined run and the rest from the first} -body {
+    set setup [stage_setup char_first.txt char_refined.txt]
+    ks::char_results $setup
+    set result [ks::read_text [file join [dict get $setup work] results.tcl] results]
+    set tables [dict get [lindex [dict get $result arcs] 0] tables]
+    list [dict get $result slews] [dict get $result loads] [dict get $result added] \
+        [rounded [dict get $tables cell_fall]] [rounded [dict get $tables rise_transition]] \
+        [dict get $result leakage] [dict get $result cell]
+} -cleanup stage_cleanup -result {{0.1 0.2 0.2828 0.4 0.8} {0.01 0.02 0.02828 0.04 0.08} {slews 0.2828 loads 0.02828} {{0.15 0.2 0.2614 0.3 0.5} {0.2 0.25 0.3114 0.35 0.55} {0.2614 0.3114 0.3528 0.4114 0.6114} {0.3 0.35 0.4114 0.45 0.65} {0.5 0.55 0.6114 0.65 0.85}} {{0.13 0.21 0.27624 0.37 0.69} {0.16 0.24 0.30624 0.4 0.72} {0.18484 0.26484 0.33108 0.42484 0.74484} {0.22 0.3 0.36624 0.46 0.78} {0.34 0.42 0.48624 0.58 0.9}} {{{A 0} 0.18} {{A 1} 0.36}} inv_1}
+
+test results-garbled {a garbled refined log fails the results stage} -body {
+    outcome {ks::char_results [stage_setup char_first.txt char_refined_garbled.txt]}
+} -cleanup stage_cleanup -result {refined run: ngspice output: leakage of state 1 is '2e-1O', not a number}
+
+test results-missing {a missing refined log fails the results stage} -body {
+    outcome {ks::char_results [stage_setup char_first.txt]}
+} -cleanup stage_cleanup -match glob -result {refined run: ngspice output */char_stage/refined/ngspice.txt: no such file}
+
+test results-missing-first {a missing first log fails the results stage} -body {
+    outcome {ks::char_results [stage_setup {} char_refined.txt]}
+} -cleanup stage_cleanup -match glob -result {first run: ngspice output */char_stage/first/ngspice.txt: no such file}
+
+test results-no-grid {a refined run without its grid file fails the results stage} -body {
+    outcome {ks::char_results [stage_setup char_first.txt char_refined.txt {}]}
+} -cleanup stage_cleanup -match glob -result {grids of the refined run */char_stage/refined/grid.tcl: no such file}
+
+# PWL sources
+
+# Times of a PWL list, and whether they rise strictly
+proc pwl_times {points} {
+    set times [lmap {time value} $points {set time}]
+    set rising 1
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        if {$later <= $earlier} {
+            set rising 0
+        }
+    }
+    list $times $rising
+}
+
+test pwl-held {an input held at a constant has strictly increasing PWL times} -body {
+    list [ks::pwl 1.8 1 1 0 1e-12] [pwl_times [ks::pwl 1.8 1 1 0 1e-12]]
+} -result {{0 1.8 1e-12 1.8} {{0 1e-12} 1}}
+
+test pwl-ramp {a ramp after a settling time has strictly increasing PWL times} -body {
+    list [ks::pwl 1.8 0 1 1e-10 5e-10] [pwl_times [ks::pwl 1.8 0 1 1e-10 5e-10]]
+} -result {{0 0 1e-10 0 6e-10 1.8} {{0 1e-10 6e-10} 1}}
+
+test pwl-no-ramp {a ramp of no length fails} -body {
+    outcome {ks::pwl 1.8 0 1 1e-10 0}
+} -match glob -result {*the ramp must be positive*}
+
+test pwl-before-zero {a ramp that starts before time 0 fails} -body {
+    outcome {ks::pwl 1.8 0 1 -1e-12 1e-10}
+} -match glob -result {*start at or after 0*}
+
+test deck-pwl-rising {every PWL source of a written deck has strictly increasing times} -body {
+    set path [file join [temporaryDirectory] pwl_deck.sp]
+    set table {name nand2 ports {A B Y VGND VPWR} function {Y !(A&B)}}
+    ks::write_deck $path nand2 $table $typical [ks::cell_plan $table] [file join $cases inv_stuck.spice] \
+        $::env(PDK_ROOT) [list base {slews {0.01 1.5} loads {0.0005 0.12}}]
+    set bad {}
+    set count 0
+    foreach line [split [ks::read_text $path deck] \n] {
+        if {![regexp {\[pwl\] = \[ (.*) \]$} $line -> points]} continue
+        incr count
+        if {![lindex [pwl_times $points] 1]} {
+            lappend bad $line
+        }
+    }
+    file delete $path
+    list [expr {$count > 0}] $bad
+} -result {1 {}}
 
 # bends
 

@@ -93,6 +93,14 @@ test edges-rail-narrow {a VGND rail 10 nm narrow fails} -body {
     check_case edges_rail_narrow
 } -result {1 {{edges_rail_narrow: rail: met1 across the width at y 0.000 spans -0.235 to 0.235, expected 0.480 um centred on 0.000} {template edges: 1 cells, 1 failures}}}
 
+test edges-rail-below-centre {a VGND rail that stops on its centre line is measured as a half rail, not as missing} -body {
+    check_case edges_rail_below_centre
+} -result {1 {{edges_rail_below_centre: rail: met1 across the width at y 0.000 spans -0.240 to 0.000, expected 0.480 um centred on 0.000} {template edges: 1 cells, 1 failures}}}
+
+test edges-rail-above-centre {a VGND rail that starts on its centre line is measured as a half rail, not as missing} -body {
+    check_case edges_rail_above_centre
+} -result {1 {{edges_rail_above_centre: rail: met1 across the width at y 0.000 spans 0.000 to 0.240, expected 0.480 um centred on 0.000} {template edges: 1 cells, 1 failures}}}
+
 test edges-width-off {a cell 5 nm wider than 3 sites fails} -body {
     check_case edges_width_off
 } -result {1 {{edges_width_off: width: 1.385 um is not a whole number of 0.460 um sites} {template edges: 1 cells, 1 failures}}}

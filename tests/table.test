@@ -17,6 +17,53 @@ test table-pfet-lvt-short {pfet_01v8_lvt at L 0.15 passes the reader and is left
     dict get [ks::read_table [case_path clamp_pfet_lvt_l015] $template] devices MP l
 } -result 0.15
 
+test table-pfet-lvt-least {pfet_01v8_lvt at its least L of 0.35 um is read} -body {
+    dict get [ks::read_table [case_path table_pfet_lvt_l035] $template] devices MP l
+} -result 0.35
+
+# Least L of one model in the kit's Magic device defaults, whose procedure is run in a safe interpreter
+proc kit_least_l {model} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tcl]
+    set text [ks::read_text $path "the kit's Magic script"]
+    set start [string first "proc sky130::${model}_defaults " $text]
+    if {$start < 0} {
+        error "$path: no defaults for $model"
+    }
+    set end [string first \n $text $start]
+    while {$end >= 0 && ![info complete [string range $text $start $end]]} {
+        set end [string first \n $text [expr {$end + 1}]]
+    }
+    if {$end < 0} {
+        error "$path: the defaults of $model do not end"
+    }
+    set sandbox [interp create -safe]
+    set failed [catch {
+        $sandbox eval {namespace eval sky130 {}}
+        $sandbox eval [string range $text $start $end]
+        $sandbox eval [list sky130::${model}_defaults]
+    } defaults]
+    interp delete $sandbox
+    if {$failed || [catch {dict get $defaults lmin} least] || ![ks::is_number $least]} {
+        error "$path: no lmin for $model"
+    }
+    return $least
+}
+
+test table-rule-l-kit {each model's rule L is the least L of the kit's own device defaults} -body {
+    set wrong {}
+    dict for {model rule} $ks::devices {
+        set least [kit_least_l $model]
+        if {abs([dict get $rule l] - $least) > 1e-9} {
+            lappend wrong "$model [dict get $rule l] against $least"
+        }
+    }
+    set wrong
+} -result {}
+
+test table-rule-l-kit-unknown {a model the kit has no defaults for fails} -body {
+    outcome {kit_least_l nokit__pfet_01v8}
+} -match glob -result {*no defaults for nokit__pfet_01v8}
+
 test table-unknown-model {a model of no kit on this machine is rejected} -body {
     outcome {ks::read_table [case_path table_nokit] $template}
 } -match glob -result {*unknown model nokit__nfet_01v8*}

@@ -1,0 +1,1 @@
+dict create grids {base {slews {0.1 0.2 0.4 0.8} loads {0.01 0.02 0.04 0.08}} slew_probe {slews {0.1414 0.2828 0.5657} loads {0.01 0.04 0.08}} load_probe {slews {0.1 0.4 0.8} loads {0.01414 0.02828 0.05657}}}

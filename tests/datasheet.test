@@ -1,0 +1,39 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach part {corners deck libread} {
+    source [file join $root char $part.tcl]
+}
+source [file join $root char datasheet.tcl]
+
+# A cell group of one inverter with the given limits; an empty value leaves it out
+proc inverter {transition capacitance} {
+    set input [expr {$transition eq "" ? {} : [list max_transition $transition]}]
+    set output [list direction output]
+    if {$capacitance ne ""} {
+        lappend output max_capacitance $capacitance
+    }
+    return [list cell inv_1 {} [list [list pin A [concat {direction input} $input] {}] [list pin Y $output {}]]]
+}
+
+proc corners {typical slow fast} {
+    return [dict create tt_025C_1v80 $typical ss_100C_1v60 $slow ff_100C_1v95 $fast]
+}
+
+# limits
+
+test limits-rows {each pin gets its limit at every corner, in corner order} -body {
+    ks::limit_rows [corners [inverter 1.5 0.12] [inverter 1.5 0.06] [inverter 1.5 0.12]]
+} -result {{A {max_transition (ns)} 1.5 1.5 1.5} {Y {max_capacitance (pF)} 0.12 0.06 0.12}}
+
+test limits-rows-swapped {unequal corners stay in their own columns} -body {
+    ks::limit_rows [corners [inverter 1.5 0.06] [inverter 1.5 0.12] [inverter 1.5 0.12]]
+} -result {{A {max_transition (ns)} 1.5 1.5 1.5} {Y {max_capacitance (pF)} 0.06 0.12 0.12}}
+
+test limits-missing {an output with no max_capacitance at one corner fails} -body {
+    outcome {ks::limit_rows [corners [inverter 1.5 0.12] [inverter 1.5 {}] [inverter 1.5 0.12]]}
+} -match glob -result {*ss_100C_1v60*max_capacitance*}
+
+test limits-garbled {a garbled max_transition fails} -body {
+    outcome {ks::limit_rows [corners [inverter 1.5 0.12] [inverter 1.5 0.12] [inverter 1.5O 0.12]]}
+} -result {Liberty ff_100C_1v95: max_transition of pin A is '1.5O', not a number}
+
+finish

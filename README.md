@@ -2,7 +2,7 @@
 
 keeperslice is a SKY130 standard-cell library of footed domino gates with low sleep leakage. The cells sit on our own 12-track template (site `ks12t`, 0.46 x 4.08 um) and are built by a Tcl generator that runs inside Magic with the sky130A technology file. Each cell is described by one table in `cells/`, its devices come from the kit's gencell generators, and our own procedures place and wire them. The library will be tiled into a pitch-matched 8-bit adder datapath and compared with the same adder on sky130_fd_sc_hd.
 
-Today the library holds the template, the generator, the characteriser, `inv_1` and `tap_1` with every view, the Vth assigner, and the tables of the first domino cells (fast and mixed) at schematic level. What is not built yet is listed, with its reason, in `signoff/pending`.
+Today the library holds the template, the generator, the characteriser, `inv_1` and `tap_1` with every view, the Vth assigner with its studies, and the tables of the first domino cells (fast and mixed) at schematic level. What is not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Tools
 
@@ -15,12 +15,25 @@ The machine needs Magic 8.3 with the sky130A kit under `$PDK_ROOT`, netgen, ngsp
 On a fresh machine, from the project root:
 
 ```
-make          # builds every cell and view, and copies them into lef/, lib/, verilog/ and doc/datasheets/
-make test     # tcltest unit tests, then signoff run signoff/keeperslice.toml
-make assign   # the Vth assigner on the domino cells and the NAND2 study, into build/assign/
+make          # builds every cell, view and page under build/ and copies the committed ones in place
+make test     # builds the same, runs the tcltest unit tests, then signoff run signoff/keeperslice.toml
 ```
 
-`make -j` is safe, because each Magic run works in its own folder under `build/work/` and each ngspice run in `build/char/CELL/CORNER/`. Nothing is written outside `build/` except by `make`, which refreshes the committed views. `make test` builds everything from source and lets signoff's rebuilt check compare the committed views with the ones just built.
+`make` writes these committed files, and nothing else outside `build/`:
+
+| files | written by |
+|---|---|
+| lef/*.lef | Magic's `lef write` in gen/build_cell.tcl, and gen/site_lef.tcl for the site |
+| lib/keeperslice__CORNER.lib | char/liberty.tcl from the characteriser's ngspice runs |
+| verilog/*.v | char/verilog.tcl from the typical Liberty file |
+| cells/*_mixed.tcl | the Vth assigner, assign/assign.tcl |
+| doc/studies/vth_*.md, doc/studies/nand2.md | the Vth assigner and the NAND2 study |
+| doc/studies/sizing.md | the sizing study, study/sizing/run.tcl |
+| doc/datasheets/*.md, *.png | char/datasheet.tcl and char/layout_png.py |
+
+Each generated page names its run by the make target and a SHA-256 digest of its source files, never by a commit, so a clean rebuild gives the committed file byte for byte and signoff's rebuilt check can compare every one of them. After `make` on a clean clone, `git status` is clean.
+
+`make -jN` runs at most N simulations at once, because every ngspice process is a make target of its own, in its own folder under `build/` with one thread. The assigner is split into stages around its runs (the decks of both parts, then the decks of every surviving pair as a whole cell, then the choice), and so are the characteriser (base grid with probes, then the points the refined grid adds) and the studies. Each Magic run also works in its own folder under `build/work/`.
 
 ## Layout
 

@@ -3,7 +3,7 @@
 
 The assigner starts from dom_and2_1_fast, the rule-based fast cell, and splits it into its dynamic stage and its output inverter. Every Vth choice of each part's diffusion groups is simulated at schematic level with the other part fast, with the source and drain geometry that the generator draws for that choice. A variant that breaks a dynamic margin or the precharge bound is rejected before any pruning. The survivors of each part are pruned on delay and leakage, every pair of survivors is simulated again as a whole cell, and the least leaky cell within the penalty becomes dom_and2_1_mixed.
 
-Figures come from `make assign` at commit 3c5d052, on the netlists that `assign/netlist.tcl` writes from the cell table.
+Figures come from `make build/assign/vth_dom_and2_1.md` on inputs with SHA-256 digest `528aa0b9791e5b31`, on the netlists that `assign/netlist.tcl` writes from the cell table.
 
 Delays are at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews. Leakage is the mean over every input state with CLK low and with CLK high, at tt_025C_1v80. The precharge arc (CLK falling to Y falling) is at ss_100C_1v60 and must finish within 1.0 ns. The margins are the specification's keeper_hold (at least 95% at ff_100C_1v95), evaluate (at most 500 ps at ss_100C_1v60, -40 and 100 C) and, where the cell has a charge-sharing sequence, charge_share (at most 10%). The penalty on the critical arc is 20%. The minimum-supply row is not simulated here; signoff judges it on the drawn cells.
 
@@ -16,7 +16,7 @@ Each letter of a variant code is one diffusion group, in the order given: L is a
 | dynamic | `n_a`, `n_b`, `n_foot`, `p_keep`, `p_pre` | 32 | 0 | 5 |
 | inverter | `n_out`, `p_out` | 4 | 0 | 4 |
 
-Adding the survivors' delays and leakages gives 20 pairs, of which 18 are not dominated on that estimate. All 20 pairs were simulated as whole cells.
+Adding the survivors' delays and leakages gives 20 pairs, of which 18 are not dominated on that estimate. Here we depart from the paper (section 3.3, step 2), which characterises only the pairs that survive the estimate. We simulate all 20 pairs as whole cells and only report the estimate, because each part was measured with the other part fast and the sum can misjudge a pair.
 
 ## Surviving dynamic variants
 
@@ -67,4 +67,4 @@ The fast cell's critical arc is 96.4 ps, so the penalty allows 115.7 ps.
 
 ## Choice
 
-dom_and2_1_mixed takes variant LLLHH/SH. It is the least leaky whole cell that keeps every margin and the precharge bound within the 20% penalty. Its mean leakage is 4.95 pW against 479 pW for the fast cell (99.0% less), and its critical arc is 112.6 ps against 96.4 ps (+16.8%).
+dom_and2_1_mixed takes variant LLLHH/SH. It is the least leaky whole cell that keeps every margin and the precharge bound within the 20% penalty. Its mean leakage is 4.95 pW against 479 pW for the fast cell (99.0% less), and its critical arc is 112.6 ps against 96.4 ps (+16.8%). The paper keeps every variant that no other dominates as a library cell, while we draw this one variant and list the other survivors in the table above.
