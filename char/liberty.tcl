@@ -1,5 +1,4 @@
-# Liberty for one corner from the characteriser's results:
-# tclsh char/liberty.tcl CORNER OUT CELL...
+# Liberty for one corner: tclsh char/liberty.tcl CORNER OUT CELL...
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
