@@ -95,7 +95,7 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - ``make -j2`` ran three ngspice processes at once, because the assigner started its three corner decks side by side inside one make job. The characteriser also ran two passes inside one job, and its decks gave 12 "non-increasing PWL time points" warnings.
      - medium
      - Every ngspice process is a make target of its own, listed in one static rule. The assigner, the characteriser and both studies write their decks in one stage and read the logs in the next. A held input's PWL no longer repeats time 0.
-     - doc/ci_budget.md on 2 cores, and tests/char.test (pwl-held, deck-pwl-rising, and the stage tests first-stage, refine-stage and results-stage).
+     - tests/runs.test (runs-make reads ``make -n -B`` and fails on a recipe line that starts more than one ngspice run, runs-scripts fails on a script that starts ngspice itself; both fail on the code before the fix), doc/ci_budget.md on 2 cores, and tests/char.test (pwl-held, deck-pwl-rising).
      - Fixed.
    * - DR14
      - The leakage score averages both clock phases. With CLK high and X discharged, dom_and2_1 fast and mixed leak alike (8.17 pW), so the mixed cell's 16.8% evaluate penalty buys nothing in that state, and the three mixed cells differ from the fast ones only in the output pfet.
