@@ -7,7 +7,7 @@ source [file join $root gen diffusion.tcl]
 foreach part {corners plan deck measure} {
     source [file join $root char $part.tcl]
 }
-foreach part {netlist bench score study} {
+foreach part {netlist bench score prune study} {
     source [file join $here $part.tcl]
 }
 
@@ -198,18 +198,9 @@ proc ks::nand2_rows {setup records} {
 
 # Page
 
-# Name of the slowest arc; the first one wins a tie
+# Name of the slowest arc (name to delay), by the assigner's own picker; the first wins a tie
 proc ks::nand2_worst_arc {arcs} {
-    set worst {}
-    dict for {name value} $arcs {
-        if {$worst eq "" || $value > [dict get $arcs $worst]} {
-            set worst $name
-        }
-    }
-    if {$worst eq ""} {
-        error "no arc to pick the worst from"
-    }
-    return $worst
+    return [lindex [ks::critical_arc [lmap {name value} $arcs {list $name evaluate $value}]] 0]
 }
 
 # The entry with the least leakage; the first one wins a tie

@@ -118,7 +118,11 @@ test nand2-least-leaky-orders {the less leaky entry is picked in both orders} -b
 
 test nand2-worst-arc-empty {no arcs to pick from fails} -body {
     outcome {ks::nand2_worst_arc {}}
-} -result {no arc to pick the worst from}
+} -result {no evaluate arc to pick the critical arc from}
+
+test nand2-worst-arc-garbled {a garbled delay fails instead of being compared as text} -body {
+    outcome {ks::nand2_worst_arc {A1rise 5e-11 A1fall 8e-1l}}
+} -result {delay of arc A1fall is '8e-1l', not a number}
 
 # ngspice log
 
