@@ -5,12 +5,13 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := inv_1 tap_1
+CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
 TYPICAL := tt_025C_1v80
 PROBES := probe_vth probe_vth_lvtn9 probe_vth_lvtn3b
 ASSIGNED := dom_and2_1 dom_or2_1 dom_ao21_1
 SIZED := dom_and2_1_fast dom_or2_1_fast dom_ao21_1_fast
+EXTRACTED := dom_ao21_1
 RUNS := score slow hot
 
 # sources
@@ -23,7 +24,8 @@ BENCHES := $(DECKS) gen/diffusion.tcl assign/netlist.tcl assign/bench.tcl assign
 ASSIGN := $(BENCHES) assign/assign.tcl assign/study.tcl
 NAND2 := $(BENCHES) assign/nand2.tcl assign/study.tcl study/nand2/nand2.tcl
 SIZING := $(BENCHES) $(wildcard study/sizing/*.tcl) $(SIZED:%=cells/%.tcl)
-DATASHEET := char/datasheet.tcl char/libread.tcl char/layout_png.py char/corners.tcl char/deck.tcl gen/table.tcl template/ks12t.tcl $(LIMITS)
+EXTRACTION := $(BENCHES) assign/assign.tcl $(wildcard study/extracted/*.tcl)
+DATASHEET := char/datasheet.tcl char/libread.tcl char/layout_png.py char/corners.tcl char/deck.tcl gen/table.tcl template/ks12t.tcl $(LIMITS) study/extracted/section.tcl
 
 # built views, each compared with its committed copy by signoff's rebuilt check
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -75,7 +77,8 @@ views: built
 CHAR_RUNS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach pass,first refined,build/char/$(cell)/$(corner)/$(pass)/ngspice.txt)))
 ASSIGN_RUNS := $(foreach cell,$(ASSIGNED),$(foreach part,dynamic inverter cell,$(RUNS:%=build/assign/$(cell)_fast/$(part)_%/ngspice.txt)))
 SIZING_RUNS := $(foreach cell,$(SIZED),$(RUNS:%=build/study/sizing/$(cell)/%/ngspice.txt))
-NGSPICE_RUNS := $(CHAR_RUNS) $(ASSIGN_RUNS) $(SIZING_RUNS) build/assign/nand2/ngspice.txt
+EXTRACTED_RUNS := $(EXTRACTED:%=build/study/extracted/%/ngspice.txt)
+NGSPICE_RUNS := $(CHAR_RUNS) $(ASSIGN_RUNS) $(SIZING_RUNS) $(EXTRACTED_RUNS) build/assign/nand2/ngspice.txt
 
 $(NGSPICE_RUNS): %/ngspice.txt: %/deck.sp
 	cd $(@D) && ngspice -b deck.sp > ngspice.part 2>&1 || { tail -n 30 ngspice.part; exit 1; }
@@ -141,6 +144,14 @@ build/datasheets/%.png: build/gds/%.gds char/layout_png.py
 build/datasheets/%.md: $(LIBS) build/lef/%.lef cells/%.tcl $(DATASHEET) build/datasheets/%.png
 	KS_INPUTS='$(sources) $(LIBS) build/lef/$*.lef' tclsh char/datasheet.tcl $* $@ $*.png
 
+# A drawn domino cell's datasheet also sets its extracted netlist beside the schematic-level one
+DRAWN_DOMINO := $(foreach base,$(EXTRACTED),$(base)_fast $(base)_mixed)
+BASE_OF = $(patsubst %_fast,%,$(patsubst %_mixed,%,$(1)))
+$(DRAWN_DOMINO:%=build/datasheets/%.md): build/datasheets/%.md: $(LIBS) build/lef/%.lef cells/%.tcl $(DATASHEET) \
+		build/datasheets/%.png build/study/extracted/$$(call BASE_OF,$$*)/results.tcl
+	KS_INPUTS='$(sources) $(LIBS) build/lef/$*.lef $(filter build/study/extracted/%,$^)' \
+		tclsh char/datasheet.tcl $* $@ $*.png $(filter build/study/extracted/%,$^)
+
 # The assigner: the decks of both parts, then the decks of every surviving pair as a
 # whole cell, then the choice, which writes the mixed table and its study page
 $(foreach part,dynamic inverter,$(RUNS:%=build/assign/\%_fast/$(part)_%/deck.sp)): cells/%_fast.tcl $(ASSIGN)
@@ -164,6 +175,13 @@ $(RUNS:%=build/study/sizing/\%/%/deck.sp): cells/%.tcl $(SIZING)
 
 $(SIZING_PAGE): $(SIZING_RUNS) $(SIZING)
 	KS_INPUTS='$(sources)' tclsh study/sizing/run.tcl page $@
+
+# Both extracted cells beside their schematic-level netlists on the assigner's score bench
+build/study/extracted/%/deck.sp: build/extracted/stamp cells/%_fast.tcl cells/%_mixed.tcl $(EXTRACTION)
+	tclsh study/extracted/run.tcl deck $*
+
+build/study/extracted/%/results.tcl: build/study/extracted/%/ngspice.txt $(EXTRACTION)
+	tclsh study/extracted/run.tcl results $* $@
 
 unit: built probes
 	tclsh tests/all.tcl

@@ -3,13 +3,14 @@
 dict create \
     name dom_ao21_1_fast \
     kind domino \
+    nearest sky130_fd_sc_hd__a21o_1 \
     ports {A1 A2 B1 CLK Y VGND VPWR} \
     directions {A1 input A2 input B1 input CLK input Y output} \
-    function {Y (((A1&A2)|B1)&CLK)} \
+    function {Y ((A1&A2)|B1)&CLK} \
     clock_pins {CLK} \
     precharge !CLK \
     charge_share {prepare {A1 1} share {A2 1}} \
-    sites 9 \
+    sites 7 \
     devices {
         MPRE  {role precharge d X g CLK s VPWR b VPWR w 0.42 l 0.15 device sky130_fd_pr__pfet_01v8_hvt group p_pre}
         MKEEP {role keeper d X g Y s VPWR b VPWR w 0.42 l 0.15 device sky130_fd_pr__pfet_01v8_hvt group p_keep}
@@ -21,16 +22,50 @@ dict create \
         MNO   {role out_n d Y g X s VGND b VGND w 0.42 l 0.15 device sky130_fd_pr__nfet_01v8 group n_out}
     } \
     groups {
-        n_foot {x 0.25 order MFOOT left VGND}
-        n_b1   {after n_foot order MB1}
-        n_a2   {after n_b1 order MA2}
-        n_a1   {after n_a2 order MA1}
-        p_pre  {x 0.25 order MPRE left VPWR}
-        p_keep {after p_pre order MKEEP}
-        n_out  {x 3.25 order MNO left VGND}
-        p_out  {x 3.25 order MPO left VPWR}
+        n_out  {x 0.28 order MNO left Y}
+        n_foot {after n_out gap 0.46 order MFOOT}
+        n_b1   {after n_foot gap 0.365 order MB1}
+        n_a2   {after n_b1 gap 0.33 order MA2}
+        n_a1   {after n_a2 gap 0.33 order MA1}
+        p_out  {x 0.28 y 2.29 order MPO left Y}
+        p_pre  {after p_out gap 0.46 y 2.29 order MPRE}
+        p_keep {after p_pre y 2.29 order MKEEP}
     } \
     parts {
         dynamic  {MPRE MKEEP MFOOT MB1 MA1 MA2}
         inverter {MPO MNO}
-    }
+    } \
+    gates {
+        X   {0.63 1.785 tall}
+        CLK {1.11 1.785 tall}
+        B1  {1.625 1.785 tall}
+        A2  {2.105 1.785 tall}
+        A1  {2.585 1.785 tall}
+        Y   {1.43 3.23 tall}
+    } \
+    wires {
+        Y {
+            {li1 0.145 1.10 0.365 2.60}
+            {mcon 0.195 3.145 0.365 3.315}
+            {mcon 1.345 3.145 1.515 3.315}
+            {met1 0.135 3.115 1.575 3.345}
+        }
+        X {
+            {mcon 0.545 1.70 0.715 1.87}
+            {mcon 1.76 1.155 1.93 1.325}
+            {mcon 1.245 2.335 1.415 2.505}
+            {met1 0.515 1.125 0.745 2.535}
+            {met1 0.515 1.125 1.99 1.355}
+            {met1 0.515 2.305 1.475 2.535}
+        }
+        NF {
+            {mcon 1.245 0.635 1.415 0.805}
+            {mcon 2.72 0.635 2.89 0.805}
+            {met1 1.185 0.605 2.95 0.835}
+        }
+        CLK {{li1 1.025 1.62 1.235 1.955}}
+        B1 {{li1 1.525 1.62 1.71 1.955}}
+        A2 {{li1 1.985 1.62 2.19 1.955}}
+        A1 {{li1 2.445 1.62 2.67 1.955}}
+    } \
+    pins {Y {0.23 1.87} CLK {1.15 1.87} B1 {1.61 1.87} A2 {2.07 1.87} A1 {2.53 1.87}}

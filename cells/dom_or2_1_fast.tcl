@@ -4,7 +4,7 @@ dict create \
     kind domino \
     ports {A B CLK Y VGND VPWR} \
     directions {A input B input CLK input Y output} \
-    function {Y ((A|B)&CLK)} \
+    function {Y (A|B)&CLK} \
     clock_pins {CLK} \
     precharge !CLK \
     sites 7 \

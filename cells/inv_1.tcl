@@ -2,6 +2,7 @@
 dict create \
     name inv_1 \
     kind static \
+    nearest sky130_fd_sc_hd__inv_1 \
     ports {A Y VGND VPWR} \
     directions {A input Y output} \
     function {Y !A} \

@@ -2,6 +2,7 @@
 dict create \
     name tap_1 \
     kind tap \
+    nearest sky130_fd_sc_hd__tapvpwrvgnd_1 \
     ports {VGND VPWR} \
     sites 1 \
     taps {

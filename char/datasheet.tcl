@@ -1,4 +1,4 @@
-# Markdown datasheet of one cell: tclsh char/datasheet.tcl CELL OUT PNG_NAME
+# Markdown datasheet of one cell: tclsh char/datasheet.tcl CELL OUT PNG_NAME ?EXTRACTION_RESULTS?
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -6,6 +6,7 @@ source [file join $root gen table.tcl]
 foreach part {libread corners deck} {
     source [file join $here $part.tcl]
 }
+source [file join $root study extracted section.tcl]
 
 namespace eval ks {
     variable datasheet_corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95}
@@ -48,6 +49,25 @@ proc ks::read_lef_size {path cell} {
         error "LEF $path: no SIZE of $cell"
     }
     return [list $width $height]
+}
+
+# Size of one macro of a LEF file that holds many, from its own block
+proc ks::read_macro_size {path cell} {
+    set text [ks::read_text $path LEF]
+    if {![regexp "\nMACRO\\s+$cell\\s*\n(.*?)\nEND\\s+$cell\\s*\n" $text -> body]} {
+        error "LEF $path: no macro $cell"
+    }
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]
+            || ![ks::is_number $width] || ![ks::is_number $height]} {
+        error "LEF $path: no SIZE of $cell"
+    }
+    return [list $width $height]
+}
+
+# Our cell beside its nearest sky130_fd_sc_hd cell
+proc ks::size_comparison {cell width height nearest nearest_width nearest_height} {
+    set ratio [expr {$width * $height / ($nearest_width * $nearest_height)}]
+    return "$cell is $width um wide against $nearest_width um for $nearest, on a row $height um high against $nearest_height um, so it takes [format %.2f $ratio] times the area."
 }
 
 proc ks::read_cell_liberty {path cell} {
@@ -186,7 +206,17 @@ proc ks::timing_rows {group} {
             if {$power eq ""} {
                 error "Liberty: $what has no internal_power"
             }
+            # a domino data input only rises, so its arc has the rising tables alone
+            set edges {}
             foreach edge {rise fall} {
+                if {[llength [ks::children $timing cell_$edge]] > 0} {
+                    lappend edges $edge
+                }
+            }
+            if {[llength $edges] == 0} {
+                error "Liberty: $what has neither cell_rise nor cell_fall"
+            }
+            foreach edge $edges {
                 set delay [ks::only_table $timing cell_$edge $what]
                 set transition [ks::only_table $timing ${edge}_transition $what]
                 set energy [ks::only_table $power ${edge}_power $what]
@@ -293,7 +323,7 @@ proc ks::from_liberty {path script} {
     return $result
 }
 
-proc ks::write_datasheet {root cell out png} {
+proc ks::write_datasheet {root cell out png {extraction {}}} {
     variable datasheet_corners
     variable datasheet_typical
 
@@ -310,6 +340,10 @@ proc ks::write_datasheet {root cell out png} {
         error "PDK_ROOT is not set"
     }
     set models [ks::model_rows $root $::env(PDK_ROOT)]
+    if {[dict exists $table nearest]} {
+        set kit_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+        set nearest_size [ks::read_macro_size $kit_lef [dict get $table nearest]]
+    }
     set origin [ks::run_note $root build/datasheets/$cell.md]
 
     # figures
@@ -361,8 +395,16 @@ proc ks::write_datasheet {root cell out png} {
     # size
     set site [dict get $template site]
     lappend lines "## Size" ""
-    lappend lines {*}[ks::markdown_table [list "width (um)" "height (um)" "sites ($site)" "area (um2)"] \
-        [list [list $width $height [dict get $table sites] [format %.6g $area]]]] ""
+    set size_rows [list [list $cell $width $height [dict get $table sites] [format %.6g $area]]]
+    if {[dict exists $table nearest]} {
+        set nearest [dict get $table nearest]
+        lassign $nearest_size nearest_width nearest_height
+        lappend size_rows [list $nearest $nearest_width $nearest_height {} \
+            [format %.6g [expr {$nearest_width * $nearest_height}]]]
+        lappend lines [ks::size_comparison $cell $width $height $nearest $nearest_width $nearest_height] ""
+    }
+    lappend lines {*}[ks::markdown_table [list cell "width (um)" "height (um)" "sites ($site)" "area (um2)"] \
+        $size_rows] ""
 
     # timing and energy
     lappend lines "## Timing and energy" ""
@@ -396,6 +438,15 @@ proc ks::write_datasheet {root cell out png} {
     }
     lappend lines {*}[ks::markdown_table [concat state $datasheet_corners] $leakage] ""
 
+    # extracted beside schematic
+    if {$extraction ne ""} {
+        set section [ks::extraction_section [ks::read_extraction $extraction] $cell]
+        while {[lindex $section end] eq ""} {
+            set section [lrange $section 0 end-1]
+        }
+        lappend lines {*}$section ""
+    }
+
     # models
     lappend lines "## Models" ""
     lappend lines "Every figure above comes from the kit's combined models, the section of `libs.tech/combined/sky130.lib.spice` under `\$PDK_ROOT/sky130A` that each corner names. The decks include that section's files directly, as listed here relative to `libs.tech/combined`. The kit's other model set gives different figures on the same netlist." ""
@@ -408,8 +459,8 @@ proc ks::write_datasheet {root cell out png} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh char/datasheet.tcl CELL OUT PNG_NAME"
+    if {[llength $argv] ni {3 4}} {
+        puts stderr "usage: tclsh char/datasheet.tcl CELL OUT PNG_NAME ?EXTRACTION_RESULTS?"
         exit 2
     }
     if {[catch {ks::write_datasheet $root {*}$argv} message]} {

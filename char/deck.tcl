@@ -4,6 +4,13 @@ namespace eval ks {
     # 20% to 80% of a straight ramp is 60% of its length
     variable ramp_share 0.6
     variable settle 0.1e-9
+
+    # domino sequence: the fixed clock edge ahead of a data edge or a leakage reading,
+    # how long the clock is high before a data input moves, and how long a leakage
+    # state with the clock high is held before it is read
+    variable clock_slew 0.01e-9
+    variable clock_hold 0.3e-9
+    variable leak_hold 1e-6
 }
 
 # The corner section of the kit's combined library, with its files given in full
@@ -50,6 +57,86 @@ proc ks::pwl {vdd from_value to_value t0 ramp} {
     return [list {*}$points [ks::fmt [expr {$t0 + $ramp}]] $v1]
 }
 
+# PWL points of one input through several edges, each {start ramp to_value} in time order
+proc ks::pwl_edges {vdd from_value edges} {
+    if {[llength $edges] == 0} {
+        return [ks::pwl $vdd $from_value $from_value 0 1e-12]
+    }
+    set points [list 0 [ks::fmt [expr {$from_value * $vdd}]]]
+    set value $from_value
+    set last -1
+    foreach edge $edges {
+        lassign $edge t0 ramp to_value
+        if {$ramp <= 0 || $t0 < 0 || $t0 <= $last} {
+            error "PWL ramp of $ramp s at $t0 s: the ramp must be positive and start at or after 0 and after the edge before"
+        }
+        if {$t0 > 0} {
+            lappend points [ks::fmt $t0] [ks::fmt [expr {$value * $vdd}]]
+        }
+        set last [expr {$t0 + $ramp}]
+        set value $to_value
+        lappend points [ks::fmt $last] [ks::fmt [expr {$value * $vdd}]]
+    }
+    return $points
+}
+
+# Input waveforms of one domino case and the start of its measured edge. A data edge or
+# a rising clock edge starts from the operating point with the clock low, where X is
+# precharged, and a data edge comes once the clock has risen and settled. A falling
+# clock edge starts with the clock high and the function true, where the only operating
+# point has X low and Y high, so the cell starts evaluated.
+proc ks::domino_edge {plan arc case vdd ramp} {
+    variable settle
+    variable ramp_share
+    variable clock_slew
+    variable clock_hold
+    set clock [dict get $plan clock]
+    set from [dict get $arc from]
+    set fast [expr {$clock_slew / $ramp_share}]
+    set pwls [dict create]
+    foreach pin [dict get $plan inputs] {
+        if {$pin ne $from && $pin ne $clock} {
+            set value [dict get $case side $pin]
+            dict set pwls $pin [ks::pwl_edges $vdd $value {}]
+        }
+    }
+    set start $settle
+    if {$from ne $clock} {
+        set start [expr {$settle + $fast + $clock_hold}]
+        dict set pwls $clock [ks::pwl_edges $vdd 0 [list [list $settle $fast 1]]]
+        dict set pwls $from [ks::pwl_edges $vdd 0 [list [list $start $ramp 1]]]
+    } elseif {[dict get $case input_edge] eq "rise"} {
+        dict set pwls $clock [ks::pwl_edges $vdd 0 [list [list $start $ramp 1]]]
+    } else {
+        dict set pwls $clock [ks::pwl_edges $vdd 1 [list [list $start $ramp 0]]]
+    }
+    return [list $start $pwls]
+}
+
+# End of the transient and its largest step. Past the ramp we allow 1 ns for the cell's
+# own delay, five ramps for the current a slow input still draws, and 40 ps per fF, about
+# four time constants of the weakest pull-up (inv_1 at ss, near 10 kOhm). The supply
+# charge of inv_1 at ss then moves by less than 0.2% when the window is doubled or more.
+#
+# dom_ao21 has 15 cases at each grid point against inv_1's two, so a domino window and
+# step are cut to what its own output needs. We allow 0.5 ns past the ramp and the same
+# 40 ps per fF (its 0.42 um output nfet falls with a time constant near 1 ns into 0.12 pF
+# at ss). The largest step is a twentieth of the ramp, kept between 2 ps and a hundredth
+# of the load's allowance. Against a run at ss with 2 ns and 60 ps per fF past the ramp
+# and steps of at most 0.5 ps, every delay and slew was within 0.7 ps and every energy
+# within 3%.
+proc ks::window {domino start ramp load} {
+    set tail [expr {40e3 * $load * 1e-12}]
+    if {$domino} {
+        set stop [expr {$start + $ramp + 0.5e-9 + $tail}]
+        set step [expr {max(2e-12, min($ramp / 20.0, max(5e-12, $tail / 100.0)))}]
+        return [list $stop $step]
+    }
+    set stop [expr {$start + $ramp + 1e-9 + 5 * $ramp + $tail}]
+    set step [expr {min(5e-12, $ramp / 20.0)}]
+    return [list $stop $step]
+}
+
 proc ks::source_name {pin} {
     return v_[string tolower $pin]
 }
@@ -83,6 +170,7 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
     lappend lines .control "set wr_singlescale" "echo KS start"
 
     # arcs
+    set domino [dict exists $plan clock]
     foreach {grid_tag grid} $grids {
     set arc_index 0
     foreach arc [dict get $plan arcs] {
@@ -92,33 +180,41 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
         foreach case [dict get $arc cases] {
             set in_edge [dict get $case input_edge]
             set out_edge [dict get $case output_edge]
-            foreach pin $inputs {
-                if {$pin eq $from} continue
-                set value [dict get $case side $pin]
-                lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
+            if {!$domino} {
+                foreach pin $inputs {
+                    if {$pin eq $from} continue
+                    set value [dict get $case side $pin]
+                    lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
+                }
             }
             set slew_index 0
             foreach slew [dict get $grid slews] {
                 set ramp [expr {$slew * 1e-9 / $ramp_share}]
-                set start [expr {$in_edge eq "rise" ? 0 : 1}]
-                lappend lines "alter @[ks::source_name $from]\[pwl\] = \[ [ks::pwl $vdd $start [expr {1 - $start}] $settle $ramp] \]"
+                if {$domino} {
+                    lassign [ks::domino_edge $plan $arc $case $vdd $ramp] start pwls
+                    foreach pin $inputs {
+                        lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [dict get $pwls $pin] \]"
+                    }
+                } else {
+                    set start $settle
+                    set begin [expr {$in_edge eq "rise" ? 0 : 1}]
+                    lappend lines "alter @[ks::source_name $from]\[pwl\] = \[ [ks::pwl $vdd $begin [expr {1 - $begin}] $settle $ramp] \]"
+                }
                 set load_index 0
                 foreach load [dict get $grid loads] {
-                    # Past the ramp we allow 1 ns for the cell's own delay, five ramps for the
-                    # current a slow input still draws, and 40 ps per fF, about four time constants
-                    # of the weakest pull-up (inv_1 at ss, near 10 kOhm). The supply charge of
-                    # inv_1 at ss then moves by less than 0.2% when the window is doubled or more.
-                    set stop [expr {$settle + $ramp + 1e-9 + 5 * $ramp + 40e3 * $load * 1e-12}]
-                    set step [expr {min(5e-12, $ramp / 20.0)}]
+                    lassign [ks::window $domino $start $ramp $load] stop step
                     set tag "${grid_tag}_${arc_index}_${case_index}_${slew_index}_${load_index}"
                     lappend lines "alter c_$to = [ks::fmt [expr {$load * 1e-12}]]"
                     lappend lines "tran [ks::fmt [expr {$step / 5.0}]] [ks::fmt $stop] 0 [ks::fmt $step]"
                     lappend lines "meas tran d$tag trig v([string tolower $from]) val=[ks::fmt $half] $in_edge=1 targ v($to) val=[ks::fmt $half] $out_edge=1"
                     lappend lines "meas tran a$tag when v($to)=[ks::fmt $low] $out_edge=1"
                     lappend lines "meas tran b$tag when v($to)=[ks::fmt $high] $out_edge=1"
-                    lappend lines "meas tran q$tag integ i(v_vpwr) from=[ks::fmt $settle] to=[ks::fmt $stop]"
-                    lappend lines "meas tran g$tag integ i([ks::source_name $from]) from=[ks::fmt $settle] to=[ks::fmt $stop]"
-                    lappend lines "echo KS arc $grid_tag $arc_index $case_index $slew_index $load_index [ks::fmt [expr {$stop - $settle}]] \$&d$tag \$&a$tag \$&b$tag \$&q$tag \$&g$tag"
+                    lappend lines "meas tran q$tag integ i(v_vpwr) from=[ks::fmt $start] to=[ks::fmt $stop]"
+                    lappend lines "meas tran g$tag integ i([ks::source_name $from]) from=[ks::fmt $start] to=[ks::fmt $stop]"
+                    lappend lines "echo KS arc $grid_tag $arc_index $case_index $slew_index $load_index [ks::fmt [expr {$stop - $start}]] \$&d$tag \$&a$tag \$&b$tag \$&q$tag \$&g$tag"
+                    # Drop each plot once it is read, because ngspice slows down as they pile up
+                    # (a first run of dom_ao21 took 170 s with them kept and 47 s without).
+                    lappend lines "destroy all"
                     incr load_index
                 }
                 incr slew_index
@@ -130,18 +226,52 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
     }
 
     # leakage
+    if {$domino} {
+        lappend lines "option method=gear"
+    }
     set state_index 0
     foreach state [dict get $plan states] {
-        foreach pin $inputs {
-            set value [dict get $state $pin]
-            lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
+        if {$domino && [dict get $state [dict get $plan clock]]} {
+            lappend lines {*}[ks::domino_leak_lines $plan $state $vdd $state_index]
+        } else {
+            foreach pin $inputs {
+                set value [dict get $state $pin]
+                lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
+            }
+            lappend lines "op" "let leak$state_index = -i(v_vpwr)"
         }
-        lappend lines "op" "let leak$state_index = -i(v_vpwr)" "echo KS leak $state_index \$&leak$state_index"
+        lappend lines "echo KS leak $state_index \$&leak$state_index"
         incr state_index
     }
     lappend lines "echo KS end" "quit" ".endc" ".end"
 
     ks::write_text $path [join $lines \n]
+}
+
+# A domino state with the clock high has two stable points where the function is false,
+# and a DC operating point can land on X low. So we reach it as the cell does: X
+# precharges with the clock low, the clock rises, and the supply current is read once the
+# cell has held the state for leak_hold. These runs use Gear integration, because the
+# trapezoidal rule rings by tens of nA in the supply current once the steps grow long.
+proc ks::domino_leak_lines {plan state vdd index} {
+    variable settle
+    variable ramp_share
+    variable clock_slew
+    variable leak_hold
+    set clock [dict get $plan clock]
+    set lines {}
+    foreach pin [dict get $plan inputs] {
+        if {$pin eq $clock} {
+            set pwl [ks::pwl_edges $vdd 0 [list [list $settle [expr {$clock_slew / $ramp_share}] 1]]]
+        } else {
+            set pwl [ks::pwl_edges $vdd [dict get $state $pin] {}]
+        }
+        lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ $pwl \]"
+    }
+    set stop [expr {$settle + $leak_hold}]
+    lappend lines "tran [ks::fmt [expr {$leak_hold / 100.0}]] [ks::fmt $stop]" \
+        "meas tran i$index find i(v_vpwr) at=[ks::fmt $stop]" "let leak$index = -i$index"
+    return $lines
 }
 
 # Every ngspice run reads this from its own folder. ng_nomodcheck skips ngspice's BSIM

@@ -26,6 +26,27 @@ proc ks::when {state} {
     return [join $terms &]
 }
 
+# A function without the parentheses that enclose all of it, as in (((A1&A2)|B1)&CLK)
+proc ks::bare_function {function} {
+    set text [string trim $function]
+    while {[string index $text 0] eq "(" && [string index $text end] eq ")"} {
+        set depth 0
+        set index 0
+        foreach char [split $text ""] {
+            if {$char eq "("} {
+                incr depth
+            } elseif {$char eq ")"} {
+                incr depth -1
+                if {$depth == 0 && $index < [string length $text] - 1} break
+            }
+            incr index
+        }
+        if {$index < [string length $text] - 1} break
+        set text [string trim [string range $text 1 end-1]]
+    }
+    return $text
+}
+
 proc ks::lib_table {indent name slews loads values} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ([expr {[string match *_power $name] ? "energy" : "timing"}]) \{"]
@@ -129,23 +150,31 @@ proc ks::lib_cell {template table result limit} {
 
     set clocks [expr {[dict exists $table clock_pins] ? [dict get $table clock_pins] : {}}]
     foreach pin [dict get $plan inputs] {
-        set capacitance [dict get $result pins $pin]
-        set rise [dict get $capacitance rise]
-        set fall [dict get $capacitance fall]
+        set capacitance [expr {[dict exists $result pins $pin] ? [dict get $result pins $pin] : {}}]
+        set edges {}
+        foreach edge {rise fall} {
+            if {[dict exists $capacitance $edge]} {
+                lappend edges $edge
+            }
+        }
+        if {[llength $edges] == 0} {
+            error "$cell: no capacitance for pin $pin"
+        }
         lappend lines "        pin (\"$pin\") \{" "            direction : input;"
         if {$pin in $clocks} {
             lappend lines "            clock : true;"
         }
         lappend lines "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
-            "            capacitance : [ks::lib_number [expr {max($rise, $fall)}]];" \
-            "            rise_capacitance : [ks::lib_number $rise];" \
-            "            fall_capacitance : [ks::lib_number $fall];" \
-            "            max_transition : [ks::lib_number $limit];" "        \}"
+            "            capacitance : [ks::lib_number [tcl::mathfunc::max {*}[lmap edge $edges {dict get $capacitance $edge}]]];"
+        foreach edge $edges {
+            lappend lines "            ${edge}_capacitance : [ks::lib_number [dict get $capacitance $edge]];"
+        }
+        lappend lines "            max_transition : [ks::lib_number $limit];" "        \}"
     }
     foreach pin [dict get $plan outputs] {
         set capacitance [ks::max_capacitance $cell $pin [dict get $result arcs] $slews $loads $limit]
         lappend lines "        pin (\"$pin\") \{" "            direction : output;" \
-            "            function : \"[dict get $table function $pin]\";" \
+            "            function : \"[ks::bare_function [dict get $table function $pin]]\";" \
             "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
             "            max_capacitance : [ks::lib_number $capacitance];"
         foreach arc [dict get $result arcs] {

@@ -175,14 +175,18 @@ proc ks::reduce {records plan corner grid_tag grid} {
         incr arc_index
     }
 
+    # A domino data input only rises, so it has no fall capacitance
     set capacitances [dict create]
     dict for {pin entries} $pins {
-        set rise {}
-        set fall {}
+        set by_edge [dict create]
         foreach {edge value} $entries {
-            lappend $edge $value
+            dict lappend by_edge $edge $value
         }
-        dict set capacitances $pin [dict create rise [ks::worst $rise] fall [ks::worst $fall]]
+        foreach edge {rise fall} {
+            if {[dict exists $by_edge $edge]} {
+                dict set capacitances $pin $edge [ks::worst [dict get $by_edge $edge]]
+            }
+        }
     }
     return [dict create slews $slews loads $loads arcs $arcs pins $capacitances leakage $leakage]
 }

@@ -13,7 +13,29 @@ namespace eval ks {
 }
 
 proc ks::verilog_expr {function} {
-    return [string map {! ~} $function]
+    return [string map {! ~ & " & " | " | " ^ " ^ "} $function]
+}
+
+# Rise and fall delay of one timing group. A domino data input has only a rising table,
+# because Y falls only as the clock falls, so its fall delay repeats the rise.
+proc ks::specify_delays {timing cell from to slew load} {
+    set delays [dict create]
+    foreach kind {cell_rise cell_fall} {
+        set found [ks::children $timing $kind]
+        if {[llength $found] > 1} {
+            error "Liberty: $cell $from to $to has [llength $found] $kind tables"
+        }
+        if {[llength $found] == 1} {
+            dict set delays $kind [format %.4f [ks::lib_lookup [lindex $found 0] $slew $load]]
+        }
+    }
+    if {![dict exists $delays cell_rise]} {
+        error "Liberty: $cell $from to $to has no cell_rise table"
+    }
+    if {![dict exists $delays cell_fall]} {
+        dict set delays cell_fall [dict get $delays cell_rise]
+    }
+    return [list [dict get $delays cell_rise] [dict get $delays cell_fall]]
 }
 
 proc ks::write_verilog {root liberty_path cell out} {
@@ -56,14 +78,7 @@ proc ks::write_verilog {root liberty_path cell out} {
         lappend lines "" "    assign $name = [ks::verilog_expr [ks::attribute $pin function]];"
         foreach timing [ks::children $pin timing] {
             set from [ks::attribute $timing related_pin]
-            set delays {}
-            foreach kind {cell_rise cell_fall} {
-                set found [ks::children $timing $kind]
-                if {[llength $found] != 1} {
-                    error "Liberty: $cell $from to $name has [llength $found] $kind tables"
-                }
-                lappend delays [format %.4f [ks::lib_lookup [lindex $found 0] $specify_slew $specify_load]]
-            }
+            set delays [ks::specify_delays $timing $cell $from $name $specify_slew $specify_load]
             lappend paths "        ($from => $name) = ([join $delays {, }]);"
         }
     }

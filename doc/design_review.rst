@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, and DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs.
+The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, and DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1.
 
 .. list-table::
    :header-rows: 1
@@ -163,4 +163,21 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - One leakage figure is checked against a hand sum of the off devices' currents.
      - The sleep study.
      - Open. It waits for the sleep study.
-
+   * - DR25
+     - Two devices that share a diffusion column, moved apart by more than 0.17 and less than 0.34 (0.47 of diffusion between the gates in the first draft of dom_ao21_1), leave two licon columns 0.01 apart and their li1 0.01 apart (licon.2, li.3).
+     - high
+     - A shared column keeps its contact columns at most 0.17 apart, so they merge, or at least 0.34 apart (specification, section Domino cell layout).
+     - signoff's drc on dom_ao21_1_fast and dom_ao21_1_mixed.
+     - Fixed. The footer and the precharge pfet stand 0.46 of diffusion from the inverter.
+   * - DR26
+     - A narrower device placed after a wider one with the plain 0.29 of diffusion between the gates (B1, 0.84 wide, after the footer, 1.05 wide) brings its poly end cap 0.04 from the wider device's diffusion (poly.4).
+     - high
+     - At least 0.365 of diffusion between such gates.
+     - signoff's drc on both dom_ao21_1 cells.
+     - Fixed.
+   * - DR27
+     - Gate contacts of neighbouring gates 0.44 apart in one row, with the generator's wide poly pad (0.33 wide), stand 0.11 apart against the 0.21 poly spacing, and their li1 pads, 0.33 high, came 0.09 from the li1 of the n columns.
+     - high
+     - Tall contacts (poly 0.27 wide, 0.33 high) 0.48 apart at y = 1.785, and the p row raised to 2.29 so that the keeper's poly keeps 0.21 from the B1 contact.
+     - signoff's drc on both dom_ao21_1 cells, and tests/gencell.test for the tall contact.
+     - Fixed.

@@ -85,6 +85,49 @@ Magic draws lvtn and hvtp around each lvt or hvt gate. One diffusion group holds
 
 These numbers were fixed on a probe layout (``tests/cases/probe_vth.tcl``) that holds an lvt nfet with its diffusion top at 1.43 under an hvt pfet with its diffusion bottom at 2.17, and an nfet_01v8_lvt over an nfet_01v8 in one stack with 0.415 of diffusion between their gates. signoff's DRC (the kit's KLayout deck and Magic's full rules) finds no violation on it. Two copies, each 5 nm past one limit, fail exactly one rule each: n-diffusion top at 1.435 fails lvtn.9, and 0.41 of diffusion across the Vth change fails lvtn.3b. ``tests/probes.test`` runs all three.
 
+Domino cell layout
+------------------
+
+A domino cell is drawn in the two diffusion rows of the template. The n row holds the output inverter's nfet, the footer and the pull-down stack in one diffusion strip, and the p row holds the output inverter's pfet, the precharge pfet and the keeper. dom_ao21_1 is placed as follows, left to right, with the net of each shared column between the gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - row
+     - columns
+   * - p
+     - Y, MPO, VPWR, MPRE, X, MKEEP, VPWR
+   * - n
+     - Y, MNO, VGND, MFOOT, NF, MB1, X, MA2, N1, MA1, NF
+
+MPO sits over MNO and MPRE over MFOOT, so X and CLK each drive one poly column through both rows. The gate contacts of the n row sit in one row between the diffusions, 0.48 apart, at y = 1.785. The keeper's contact sits above the keeper at y = 3.23, and Y reaches it on met1. X joins its two diffusion columns and the inverter's gate on met1, and the two NF columns are joined on met1 under the stack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - item
+     - value
+     - reason
+   * - gate contacts between the rows
+     - centre y = 1.785, poly 0.27 wide and 0.33 high, li1 0.17 wide and 0.33 high
+     - the poly overlap of 0.08 above and below lets neighbouring contacts stand 0.48 apart (0.27 plus the 0.21 poly spacing). At y = 1.785 the pad's li1 keeps 0.17 from the li1 of the n columns, which ends 0.02 above the diffusion
+   * - p-diffusion bottom in dom_ao21_1
+     - 2.29
+     - the keeper's poly ends 0.13 below its diffusion, over the B1 contact, and must keep 0.21 from that contact's poly
+   * - a narrow device after a wider one in a row
+     - at least 0.365 of shared diffusion between the gates
+     - the wider device's diffusion ends 0.145 past its contact column, and the narrower gate's end cap must keep 0.075 from it (poly.4)
+   * - two contact columns in one shared diffusion
+     - at most 0.17 apart (merged) or at least 0.34 apart
+     - in between, the two licon columns and their li1 break licon.2 and li.3
+   * - pins
+     - Y, CLK, B1, A2 and A1 at y = 1.87, on x = 0.23, 1.15, 1.61, 2.07 and 2.53
+     - no other met1 lies on the 1.87 track at a pin, so a router reaches each pin by mcon from that track
+
+dom_ao21_1 is 7 sites (3.22) wide, against 2.76 for sky130_fd_sc_hd__a21o_1. Five n devices with no extra diffusion and the edge keep-out of 0.135 on both sides fill exactly 6 sites, and the n row needs 0.125 more for the Vth change between MNO (nfet_01v8) and the footer (lvtn.3b) and 0.075 more for B1 after the wider footer, so 6 sites cannot hold it. The mixed cell is drawn from the same placement.
+
 Devices
 -------
 
@@ -176,6 +219,33 @@ Liberty is written for every corner above from our own ngspice runs on the netli
      - on every output pin, the largest load of the index below the first load at which any transition table of that output, at any slew of the index, passes the slew limit (each datasheet gives it per corner). A tool then flags an overload instead of extrapolating past the tables
    * - Verilog delays
      - the typical corner's ``cell_rise`` and ``cell_fall`` at a slew of 0.08 ns and a load of 0.004 pF
+
+A domino cell has its own form in Liberty and its own input sequence in our decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - item
+     - value
+   * - function
+     - includes CLK, for example ``((A1&A2)|B1)&CLK``, which is what the transistors do in every legal state. signoff's logic check is told ``precharge = "!CLK"`` for these cells, so it moves the data inputs only upward while CLK is high
+   * - arcs
+     - CLK to Y on both edges, and each data input to Y rising only, all ``positive_unate`` and ``combinational``. Each table point takes the slowest side state that lets the input move Y
+   * - CLK pin
+     - carries ``clock : true``. OpenSTA and Yosys read the file with no warning with and without it, and OpenSTA's paths and its slew and capacitance checks are the same either way, because CLK to Y is a combinational arc. The attribute only marks CLK as the clock pin that it is
+   * - data pin capacitance
+     - ``capacitance`` and ``rise_capacitance`` only, because a data input only rises
+   * - evaluate arcs
+     - X precharges with CLK low and the data at their side values. For a data arc CLK then rises with a 0.01 ns slew, and the data input ramps 0.3 ns later. For CLK rising, the data are set while CLK is low and CLK ramps
+   * - precharge arc
+     - CLK falls from the operating point with CLK high and the function true, which has X low and Y high as its only solution
+   * - leakage
+     - one ``leakage_power`` per input state in each clock phase (16 for dom_ao21_1). With CLK high and the function false, X can rest high or low at a DC operating point, so the cell is precharged, CLK rises, and the VPWR current is read after 1 us. These runs use Gear integration, because the trapezoidal rule rings by tens of nA in the supply current once the steps grow long
+   * - window of an arc
+     - 0.5 ns past the input ramp plus 40 ps per fF of load. Against a run at ss with 2 ns and 60 ps per fF and steps of at most 0.5 ps, every delay and slew moved by at most 0.7 ps and every energy by less than 3%
+   * - Verilog
+     - ``assign Y = ((A1 & A2) | B1) & CLK;``, and a data input's specify path repeats its rise delay as the fall delay, because Y only falls through CLK
 
 Dynamic margins
 ---------------

@@ -228,8 +228,28 @@ proc ks::read_table {path template} {
             error "cell table $path: pin $pin is not a port"
         }
         ks::check_pin $template $pin $position [expr {$sites * [dict get $template site_width]}]
+        ks::check_pin_access $pin $position [dict get $table wires]
     }
     return $table
+}
+
+# A router lands on a pin with an mcon and its met1 pad on the pin's own track, so no
+# met1 of another net may come within the met1 spacing of that pad
+proc ks::check_pin_access {pin position wires} {
+    lassign $position x y
+    set pad [list [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]]
+    dict for {net shapes} $wires {
+        if {$net eq $pin} continue
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer ne "met1"} continue
+            set dx [expr {max(0.0, max($x1 - [lindex $pad 2], [lindex $pad 0] - $x2))}]
+            set dy [expr {max(0.0, max($y1 - [lindex $pad 3], [lindex $pad 1] - $y2))}]
+            if {sqrt($dx * $dx + $dy * $dy) < 0.14 - 1e-6} {
+                error "pin $pin: met1 of $net at {$x1 $y1 $x2 $y2} leaves no room for a met1 pad on the pin"
+            }
+        }
+    }
 }
 
 # A domino cell splits into its dynamic stage and its output inverter, each device in one part

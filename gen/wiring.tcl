@@ -54,9 +54,16 @@ proc ks::join_gates {placed} {
     return $joins
 }
 
-# A poly contact at x y, fed by a horizontal poly bar from the nearest gate of its net
-proc ks::gate_contact {placed joins net x y} {
-    set best {}
+# A poly contact at x y, fed by a horizontal poly bar from the nearest gate of its net.
+# A wide contact has its 0.08 poly and li1 overlaps left and right, a tall one above and
+# below, which lets contacts of neighbouring gates stand 0.48 apart in one row. A contact
+# past the end of every gate of its net is reached by running the nearest gate on.
+proc ks::gate_contact {placed joins net x y {shape wide}} {
+    switch -- $shape {
+        wide { lassign {0.165 0.135 0.165 0.085} poly_x poly_y li_x li_y }
+        tall { lassign {0.135 0.165 0.085 0.165} poly_x poly_y li_x li_y }
+        default { error "gate contact for $net: shape $shape is neither wide nor tall" }
+    }
     set spans $joins
     foreach group [dict keys $placed] {
         foreach gate [dict get $placed $group gates] {
@@ -64,21 +71,34 @@ proc ks::gate_contact {placed joins net x y} {
             lappend spans [list $gx [expr {$gy1 - 0.13}] [expr {$gy2 + 0.13}] $gnet $gl]
         }
     }
+    set best {}
+    set reach {}
     foreach span $spans {
         lassign $span gx gy1 gy2 gnet gl
-        if {$gnet ne $net || $y - 0.135 < $gy1 - 1e-6 || $y + 0.135 > $gy2 + 1e-6} continue
-        if {$best eq "" || abs($gx - $x) < abs([lindex $best 0] - $x)} {
-            set best [list $gx $gl]
+        if {$gnet ne $net} continue
+        set below [expr {max(0.0, $gy1 - ($y - $poly_y))}]
+        set above [expr {max(0.0, ($y + $poly_y) - $gy2)}]
+        set extension [expr {$below + $above}]
+        set candidate [list $gx $gl $extension $gy1 $gy2]
+        if {$best eq "" || $extension < [lindex $best 2] - 1e-6                 || (abs($extension - [lindex $best 2]) < 1e-6 && abs($gx - $x) < abs([lindex $best 0] - $x))} {
+            set best $candidate
         }
     }
     if {$best eq ""} {
+        error "gate contact for $net at $x $y: no gate of that net"
+    }
+    lassign $best gx gl extension gy1 gy2
+    if {$shape eq "wide" && $extension > 1e-6} {
         error "gate contact for $net at $x $y: no gate of that net spans y $y"
     }
-    lassign $best gx gl
-    set left [expr {min($gx - $gl / 2.0, $x - 0.165)}]
-    set right [expr {max($gx + $gl / 2.0, $x + 0.165)}]
-    ks::paint_rect poly $left [expr {$y - 0.135}] $right [expr {$y + 0.135}]
-    ks::paint_rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    if {$extension > 1e-6} {
+        ks::paint_rect poly [expr {$gx - $gl / 2.0}] [expr {min($gy1, $y - $poly_y)}] \
+            [expr {$gx + $gl / 2.0}] [expr {max($gy2, $y + $poly_y)}]
+    }
+    set left [expr {min($gx - $gl / 2.0, $x - $poly_x)}]
+    set right [expr {max($gx + $gl / 2.0, $x + $poly_x)}]
+    ks::paint_rect poly $left [expr {$y - $poly_y}] $right [expr {$y + $poly_y}]
+    ks::paint_rect locali [expr {$x - $li_x}] [expr {$y - $li_y}] [expr {$x + $li_x}] [expr {$y + $li_y}]
     ks::paint_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 

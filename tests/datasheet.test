@@ -36,4 +36,23 @@ test limits-garbled {a garbled max_transition fails} -body {
     outcome {ks::limit_rows [corners [inverter 1.5 0.12] [inverter 1.5 0.12] [inverter 1.5O 0.12]]}
 } -result {Liberty ff_100C_1v95: max_transition of pin A is '1.5O', not a number}
 
+# size beside the nearest kit cell
+
+test macro-size-own-block {the size comes from the named macro, not the first in the file} -body {
+    list [ks::read_macro_size [file join $root tests cases datasheet_two_macros.lef] second_1] \
+        [ks::read_macro_size [file join $root tests cases datasheet_two_macros.lef] first_1]
+} -result {{2.760 2.720} {1.380 2.720}}
+
+test macro-size-missing {a macro that the file lacks fails} -body {
+    outcome {ks::read_macro_size [file join $root tests cases datasheet_two_macros.lef] nokit_1}
+} -match glob -result {*no macro nokit_1}
+
+test macro-size-garbled {a garbled SIZE fails} -body {
+    outcome {ks::read_macro_size [file join $root tests cases datasheet_two_macros.lef] garbled_1}
+} -match glob -result {*no SIZE of garbled_1}
+
+test size-comparison {the area ratio is ours over the kit cell's} -body {
+    ks::size_comparison dom_ao21_1_fast 3.22 4.08 sky130_fd_sc_hd__a21o_1 2.760 2.720
+} -result {dom_ao21_1_fast is 3.22 um wide against 2.760 um for sky130_fd_sc_hd__a21o_1, on a row 4.08 um high against 2.720 um, so it takes 1.75 times the area.}
+
 finish

@@ -66,4 +66,19 @@ test build-missing {a missing table stops the build, which writes nothing} -body
     list $code [string match "*table_missing.tcl: no such file*" [last_error $output]] $left
 } -result {1 1 {}}
 
+test gate-shape-unknown {a gate contact of a shape other than wide or tall stops the build} -body {
+    lassign [build_case gate_round] code output left
+    list $code [last_error $output] $left
+} -result {1 {build_cell: gate_round: gate contact for A: shape round is neither wide nor tall} {}}
+
+test gate-wide-past-end {a wide gate contact past the end of every gate of its net stops the build} -body {
+    lassign [build_case gate_wide_past] code output left
+    list $code [last_error $output] $left
+} -result {1 {build_cell: gate_wide_past: gate contact for A at 0.40 3.50: no gate of that net spans y 3.50} {}}
+
+test gate-tall-past-end {a tall gate contact past the end of its gate runs the gate on and builds} -body {
+    lassign [build_case gate_tall_past] code output left
+    list $code [lsort $left]
+} -result {0 {gate_tall_past.gds gate_tall_past.lef gate_tall_past.mag}}
+
 finish

@@ -1,0 +1,14 @@
+* dom_ao21_1_mixed: footed domino AO21, Y = ((A1 & A2) | B1) & CLK
+.subckt dom_ao21_1_mixed A1 A2 B1 CLK Y VGND VPWR
+* precharge and keeper on the dynamic node X
+XMPRE X CLK VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMKEEP X Y VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* footer and pull-down; A2 sits next to X, N1 lies between A2 and A1
+XMFOOT NF CLK VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.15
+XMB1 X B1 NF VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMA2 X A2 N1 VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMA1 N1 A1 NF VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+* output inverter, skewed high, its pfet at the high Vth
+XMPO Y X VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15
+XMNO Y X VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends

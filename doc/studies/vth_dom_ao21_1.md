@@ -3,7 +3,7 @@
 
 The assigner starts from dom_ao21_1_fast, the rule-based fast cell, and splits it into its dynamic stage and its output inverter. Every Vth choice of each part's diffusion groups is simulated at schematic level with the other part fast, with the source and drain geometry that the generator draws for that choice. A variant that breaks a dynamic margin or the precharge bound is rejected before any pruning. The survivors of each part are pruned on delay and leakage, every pair of survivors is simulated again as a whole cell, and the least leaky cell within the penalty becomes dom_ao21_1_mixed.
 
-Figures come from `make build/assign/vth_dom_ao21_1.md` on inputs with SHA-256 digest `86f03cd496cf75bf`, on the netlists that `assign/netlist.tcl` writes from the cell table.
+Figures come from `make build/assign/vth_dom_ao21_1.md` on inputs with SHA-256 digest `c7f3a6941f4067ef`, on the netlists that `assign/netlist.tcl` writes from the cell table.
 
 Delays are at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews. Leakage is the mean over every input state with CLK low and with CLK high, at tt_025C_1v80. The precharge arc (CLK falling to Y falling) is at ss_100C_1v60 and must finish within 1.0 ns. The margins are the specification's keeper_hold (at least 95% at ff_100C_1v95), evaluate (at most 500 ps at ss_100C_1v60, -40 and 100 C) and, where the cell has a charge-sharing sequence, charge_share (at most 10%). The penalty on the critical arc is 20%. The minimum-supply row is not simulated here; signoff judges it on the drawn cells.
 
@@ -22,64 +22,64 @@ Adding the survivors' delays and leakages gives 32 pairs, of which 22 are not do
 
 | variant | worst evaluate delay of the part (ps) | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) |
 |---|---|---|---|---|---|
-| LLLLHH | 44.6 | 451.3 | 3.04 | 7.61 | 5.32 |
-| LLLSHH | 56.9 | 458.9 | 0.271 | 7.61 | 3.94 |
-| LLSLHH | 49.3 | 464.3 | 2.67 | 6.16 | 4.42 |
-| LLSSHH | 57.5 | 462.5 | 0.247 | 6.16 | 3.2 |
-| LSSLHH | 56.2 | 462.7 | 2.49 | 5.58 | 4.04 |
-| LSSSHH | 60.3 | 461.0 | 0.234 | 5.58 | 2.91 |
-| SLSSHH | 59.7 | 473.5 | 0.235 | 5.75 | 2.99 |
-| SSSSHH | 61.6 | 464.4 | 0.231 | 5.26 | 2.74 |
+| LLLLHH | 44.9 | 457.2 | 3.04 | 7.61 | 5.32 |
+| LLLSHH | 57.2 | 462.1 | 0.271 | 7.61 | 3.94 |
+| LLSLHH | 49.3 | 465.5 | 2.67 | 6.16 | 4.42 |
+| LLSSHH | 58.0 | 466.6 | 0.247 | 6.16 | 3.2 |
+| LSSLHH | 56.5 | 464.7 | 2.49 | 5.58 | 4.04 |
+| LSSSHH | 60.8 | 465.8 | 0.235 | 5.58 | 2.91 |
+| SLSSHH | 59.7 | 476.3 | 0.235 | 5.75 | 2.99 |
+| SSSSHH | 62.4 | 470.5 | 0.231 | 5.26 | 2.74 |
 
 ## Surviving inverter variants
 
 | variant | worst evaluate delay of the part (ps) | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) |
 |---|---|---|---|---|---|
-| LS | 55.1 | 424.2 | 545 | 205 | 375 |
-| LH | 72.8 | 418.8 | 2.59 | 1.91 | 2.25 |
-| SS | 55.5 | 451.3 | 545 | 204 | 374 |
-| SH | 73.5 | 445.5 | 2.59 | 1.01 | 1.8 |
+| LS | 55.4 | 429.9 | 545 | 205 | 375 |
+| LH | 73.1 | 424.4 | 2.59 | 1.91 | 2.25 |
+| SS | 55.7 | 457.2 | 545 | 204 | 374 |
+| SH | 73.8 | 451.4 | 2.59 | 1.01 | 1.8 |
 
 ## Whole cells
 
-The fast cell's critical arc is 98.6 ps, so the penalty allows 118.4 ps.
+The fast cell's critical arc is 99.1 ps, so the penalty allows 118.9 ps.
 
 | variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | worst droop (%) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | A1_A2 | 98.6 | +0.0% | 451.3 | 548 | 212 | 380 | 100.0 | 124.2 | 4.1 | reference |
-| LLLLHH/LS | A1_A2 | 97.6 | -1.1% | 424.2 | 548 | 213 | 380 | 100.0 | 123.0 | 4.2 | leakier than the chosen |
-| LLLLHH/LH | A1_A2 | 113.8 | +15.3% | 418.8 | 5.62 | 9.51 | 7.57 | 100.0 | 129.1 | 4.2 | leakier than the chosen |
-| LLLLHH/SS | A1_A2 | 98.6 | +0.0% | 451.3 | 548 | 212 | 380 | 100.0 | 124.2 | 4.1 | leakier than the chosen |
-| LLLLHH/SH | A1_A2 | 115.1 | +16.7% | 445.5 | 5.62 | 8.62 | 7.12 | 100.0 | 130.4 | 4.2 | **chosen** |
-| LLLSHH/LS | CLK_A1_A2 | 108.7 | +10.2% | 431.6 | 545 | 213 | 379 | 100.0 | 126.2 | 4.2 | leakier than the chosen |
-| LLLSHH/LH | CLK_A1_A2 | 124.7 | +26.4% | 426.2 | 2.86 | 9.51 | 6.19 | 100.0 | 132.9 | 4.2 | over the penalty |
-| LLLSHH/SS | CLK_A1_A2 | 109.7 | +11.2% | 458.9 | 545 | 212 | 378 | 100.0 | 127.4 | 4.1 | leakier than the chosen |
-| LLLSHH/SH | CLK_A1_A2 | 126.0 | +27.7% | 453.1 | 2.86 | 8.62 | 5.74 | 100.0 | 134.3 | 4.2 | over the penalty |
-| LLSLHH/LS | B1_A2 | 104.3 | +5.7% | 436.7 | 547 | 211 | 379 | 100.0 | 126.5 | 4.1 | leakier than the chosen |
-| LLSLHH/LH | B1_A2 | 120.1 | +21.8% | 431.3 | 5.26 | 8.07 | 6.66 | 100.0 | 132.9 | 4.2 | over the penalty |
-| LLSLHH/SS | B1_A2 | 105.2 | +6.6% | 464.3 | 547 | 210 | 379 | 100.0 | 127.7 | 4.1 | leakier than the chosen |
-| LLSLHH/SH | B1_A2 | 121.2 | +22.9% | 458.5 | 5.26 | 7.17 | 6.21 | 100.0 | 134.3 | 4.1 | over the penalty |
-| LLSSHH/LS | CLK_A1_A2 | 109.8 | +11.3% | 435.0 | 545 | 211 | 378 | 100.0 | 129.8 | 4.1 | leakier than the chosen |
-| LLSSHH/LH | CLK_A1_A2 | 125.9 | +27.7% | 429.6 | 2.83 | 8.07 | 5.45 | 100.0 | 136.8 | 4.2 | over the penalty |
-| LLSSHH/SS | CLK_A1_A2 | 110.8 | +12.3% | 462.5 | 545 | 210 | 378 | 100.0 | 131.0 | 4.1 | leakier than the chosen |
-| LLSSHH/SH | CLK_A1_A2 | 127.2 | +29.0% | 456.8 | 2.83 | 7.17 | 5 | 100.0 | 138.2 | 4.1 | over the penalty |
-| LSSLHH/LS | A2_A1 | 109.4 | +11.0% | 435.6 | 547 | 211 | 379 | 100.0 | 134.2 | 5.6 | leakier than the chosen |
-| LSSLHH/LH | A2_A1 | 125.8 | +27.5% | 430.2 | 5.08 | 7.49 | 6.28 | 100.0 | 141.3 | 5.6 | over the penalty |
-| LSSLHH/SS | A2_A1 | 110.5 | +12.0% | 462.7 | 547 | 210 | 379 | 100.0 | 135.5 | 5.6 | leakier than the chosen |
-| LSSLHH/SH | A2_A1 | 127.1 | +28.9% | 456.9 | 5.08 | 6.59 | 5.83 | 100.0 | 142.9 | 5.6 | over the penalty |
-| LSSSHH/LS | CLK_A1_A2 | 113.1 | +14.6% | 433.9 | 545 | 211 | 378 | 100.0 | 137.6 | 5.6 | leakier than the chosen |
-| LSSSHH/LH | CLK_A1_A2 | 129.4 | +31.1% | 428.5 | 2.82 | 7.49 | 5.15 | 100.0 | 145.3 | 5.6 | over the penalty |
-| LSSSHH/SS | CLK_A1_A2 | 114.2 | +15.7% | 461.0 | 545 | 210 | 377 | 100.0 | 139.0 | 5.6 | leakier than the chosen |
-| LSSSHH/SH | CLK_A1_A2 | 130.7 | +32.5% | 455.2 | 2.82 | 6.59 | 4.7 | 100.0 | 146.9 | 5.6 | over the penalty |
-| SLSSHH/LS | A1_A2 | 113.8 | +15.4% | 445.9 | 545 | 211 | 378 | 100.0 | 145.8 | 5.9 | leakier than the chosen |
-| SLSSHH/LH | A1_A2 | 130.5 | +32.3% | 440.4 | 2.82 | 7.65 | 5.24 | 100.0 | 153.8 | 6.0 | over the penalty |
-| SLSSHH/SS | A1_A2 | 114.8 | +16.4% | 473.5 | 545 | 210 | 377 | 100.0 | 147.2 | 5.9 | leakier than the chosen |
-| SLSSHH/SH | A1_A2 | 131.9 | +33.7% | 467.7 | 2.82 | 6.75 | 4.79 | 100.0 | 155.3 | 6.0 | over the penalty |
-| SSSSHH/LS | CLK_A1_A2 | 115.3 | +16.9% | 437.4 | 545 | 210 | 378 | 100.0 | 150.6 | 5.0 | leakier than the chosen |
-| SSSSHH/LH | CLK_A1_A2 | 131.9 | +33.8% | 431.9 | 2.82 | 7.16 | 4.99 | 100.0 | 159.2 | 5.1 | over the penalty |
-| SSSSHH/SS | CLK_A1_A2 | 116.5 | +18.1% | 464.4 | 545 | 210 | 377 | 100.0 | 152.2 | 5.0 | leakier than the chosen |
-| SSSSHH/SH | CLK_A1_A2 | 133.4 | +35.2% | 458.6 | 2.82 | 6.26 | 4.54 | 100.0 | 160.9 | 5.0 | over the penalty |
+| fast | A1_A2 | 99.1 | +0.0% | 457.2 | 548 | 212 | 380 | 100.0 | 125.3 | 4.5 | reference |
+| LLLLHH/LS | A1_A2 | 98.1 | -1.0% | 429.9 | 548 | 213 | 380 | 100.0 | 124.1 | 4.5 | leakier than the chosen |
+| LLLLHH/LH | A1_A2 | 114.3 | +15.3% | 424.4 | 5.62 | 9.51 | 7.57 | 100.0 | 130.3 | 4.5 | leakier than the chosen |
+| LLLLHH/SS | A1_A2 | 99.1 | +0.0% | 457.2 | 548 | 212 | 380 | 100.0 | 125.3 | 4.5 | leakier than the chosen |
+| LLLLHH/SH | A1_A2 | 115.6 | +16.6% | 451.4 | 5.62 | 8.62 | 7.12 | 100.0 | 131.6 | 4.5 | **chosen** |
+| LLLSHH/LS | CLK_A1_A2 | 109.2 | +10.1% | 434.6 | 545 | 213 | 379 | 100.0 | 127.4 | 4.5 | leakier than the chosen |
+| LLLSHH/LH | CLK_A1_A2 | 125.2 | +26.3% | 429.2 | 2.86 | 9.51 | 6.19 | 100.0 | 134.1 | 4.5 | over the penalty |
+| LLLSHH/SS | CLK_A1_A2 | 110.2 | +11.2% | 462.1 | 545 | 212 | 378 | 100.0 | 128.6 | 4.5 | leakier than the chosen |
+| LLLSHH/SH | CLK_A1_A2 | 126.5 | +27.6% | 456.3 | 2.86 | 8.62 | 5.74 | 100.0 | 135.5 | 4.5 | over the penalty |
+| LLSLHH/LS | B1_A2 | 104.5 | +5.4% | 437.9 | 547 | 211 | 379 | 100.0 | 126.9 | 4.5 | leakier than the chosen |
+| LLSLHH/LH | B1_A2 | 120.3 | +21.4% | 432.5 | 5.26 | 8.07 | 6.66 | 100.0 | 133.4 | 4.5 | over the penalty |
+| LLSLHH/SS | B1_A2 | 105.3 | +6.3% | 465.5 | 547 | 210 | 379 | 100.0 | 128.1 | 4.5 | leakier than the chosen |
+| LLSLHH/SH | B1_A2 | 121.5 | +22.6% | 459.8 | 5.26 | 7.17 | 6.21 | 100.0 | 134.7 | 4.5 | over the penalty |
+| LLSSHH/LS | CLK_A1_A2 | 110.3 | +11.3% | 439.0 | 545 | 211 | 378 | 100.0 | 130.2 | 4.5 | leakier than the chosen |
+| LLSSHH/LH | CLK_A1_A2 | 126.5 | +27.6% | 433.6 | 2.83 | 8.07 | 5.45 | 100.0 | 137.2 | 4.5 | over the penalty |
+| LLSSHH/SS | CLK_A1_A2 | 111.3 | +12.3% | 466.6 | 545 | 210 | 378 | 100.0 | 131.4 | 4.5 | leakier than the chosen |
+| LLSSHH/SH | CLK_A1_A2 | 127.8 | +28.9% | 460.9 | 2.83 | 7.17 | 5 | 100.0 | 138.6 | 4.5 | over the penalty |
+| LSSLHH/LS | A2_A1 | 109.8 | +10.8% | 437.5 | 547 | 211 | 379 | 100.0 | 135.1 | 5.6 | leakier than the chosen |
+| LSSLHH/LH | A2_A1 | 126.1 | +27.3% | 432.1 | 5.08 | 7.49 | 6.28 | 100.0 | 142.2 | 5.6 | over the penalty |
+| LSSLHH/SS | A2_A1 | 110.9 | +11.8% | 464.7 | 547 | 210 | 379 | 100.0 | 136.4 | 5.5 | leakier than the chosen |
+| LSSLHH/SH | A2_A1 | 127.5 | +28.6% | 459.0 | 5.08 | 6.59 | 5.83 | 100.0 | 143.8 | 5.6 | over the penalty |
+| LSSSHH/LS | CLK_A1_A2 | 113.8 | +14.8% | 438.5 | 545 | 211 | 378 | 100.0 | 138.5 | 5.6 | leakier than the chosen |
+| LSSSHH/LH | CLK_A1_A2 | 130.1 | +31.2% | 433.1 | 2.82 | 7.49 | 5.15 | 100.0 | 146.2 | 5.6 | over the penalty |
+| LSSSHH/SS | CLK_A1_A2 | 114.9 | +15.9% | 465.8 | 545 | 210 | 377 | 100.0 | 139.9 | 5.5 | leakier than the chosen |
+| LSSSHH/SH | CLK_A1_A2 | 131.5 | +32.6% | 460.0 | 2.82 | 6.59 | 4.7 | 100.0 | 147.9 | 5.6 | over the penalty |
+| SLSSHH/LS | A1_A2 | 113.8 | +14.8% | 448.6 | 545 | 211 | 378 | 100.0 | 145.8 | 5.9 | leakier than the chosen |
+| SLSSHH/LH | A1_A2 | 130.5 | +31.7% | 443.1 | 2.82 | 7.65 | 5.24 | 100.0 | 153.8 | 6.0 | over the penalty |
+| SLSSHH/SS | A1_A2 | 114.8 | +15.9% | 476.3 | 545 | 210 | 377 | 100.0 | 147.2 | 5.9 | leakier than the chosen |
+| SLSSHH/SH | A1_A2 | 131.9 | +33.0% | 470.5 | 2.82 | 6.75 | 4.79 | 100.0 | 155.3 | 5.9 | over the penalty |
+| SSSSHH/LS | CLK_A1_A2 | 116.2 | +17.3% | 443.2 | 545 | 210 | 378 | 100.0 | 152.1 | 5.4 | leakier than the chosen |
+| SSSSHH/LH | CLK_A1_A2 | 132.9 | +34.1% | 437.8 | 2.82 | 7.16 | 4.99 | 100.0 | 160.7 | 5.4 | over the penalty |
+| SSSSHH/SS | CLK_A1_A2 | 117.4 | +18.4% | 470.5 | 545 | 210 | 377 | 100.0 | 153.6 | 5.4 | leakier than the chosen |
+| SSSSHH/SH | CLK_A1_A2 | 134.3 | +35.5% | 464.7 | 2.82 | 6.26 | 4.54 | 100.0 | 162.4 | 5.4 | over the penalty |
 
 ## Choice
 
-dom_ao21_1_mixed takes variant LLLLHH/SH. It is the least leaky whole cell that keeps every margin and the precharge bound within the 20% penalty. Its mean leakage is 7.12 pW against 380 pW for the fast cell (98.1% less), and its critical arc is 115.1 ps against 98.6 ps (+16.7%). The paper keeps every variant that no other dominates as a library cell, while we draw this one variant and list the other survivors in the table above.
+dom_ao21_1_mixed takes variant LLLLHH/SH. It is the least leaky whole cell that keeps every margin and the precharge bound within the 20% penalty. Its mean leakage is 7.12 pW against 380 pW for the fast cell (98.1% less), and its critical arc is 115.6 ps against 99.1 ps (+16.6%). The paper keeps every variant that no other dominates as a library cell, while we draw this one variant and list the other survivors in the table above.
