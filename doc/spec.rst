@@ -124,7 +124,7 @@ MPO sits over MNO and MPRE over MFOOT, so X and CLK each drive one poly column t
      - in between, the two licon columns and their li1 break licon.2 and li.3
    * - pins
      - Y, CLK, B1, A2 and A1 at y = 1.87, on x = 0.23, 1.15, 1.61, 2.07 and 2.53
-     - no other met1 lies on the 1.87 track at a pin, so a router reaches each pin by mcon from that track
+     - a router lands on a pin with an mcon and a met1 pad 0.29 by 0.23 on the pin's track, so the table reader refuses a pin where met1 of another net comes within 0.14 of that pad
 
 dom_ao21_1 is 7 sites (3.22) wide, against 2.76 for sky130_fd_sc_hd__a21o_1. Five n devices with no extra diffusion and the edge keep-out of 0.135 on both sides fill exactly 6 sites, and the n row needs 0.125 more for the Vth change between MNO (nfet_01v8) and the footer (lvtn.3b) and 0.075 more for B1 after the wider footer, so 6 sites cannot hold it. The mixed cell is drawn from the same placement.
 

@@ -142,7 +142,9 @@ proc ks::group_chains {table} {
 
 # Source and drain area and perimeter of every device (um2, um). The perimeter runs
 # all round a column, gate edges included, and a shared column is split evenly
-# between its two devices, as Magic's extraction does.
+# between its two devices, as Magic's extraction does. Where the two devices differ in
+# width, the wider one's diffusion still runs a whole plain column from its gate, so
+# the shared column holds that much more area and a longer outline.
 proc ks::diffusion_geometry {template table} {
     set devices [dict get $table devices]
     set groups [dict get $table groups]
@@ -185,12 +187,16 @@ proc ks::diffusion_geometry {template table} {
                 set owners [list [list [lindex $after 0] [lindex $after 1]]]
                 set shared 0
             }
+            set widths [lmap owner $owners {dict get $devices [lindex $owner 0] w}]
+            set narrow [tcl::mathfunc::min {*}$widths]
+            set wide [tcl::mathfunc::max {*}$widths]
+            set column_area [expr {$narrow * $length + ($wide - $narrow) * min($length, $plain)}]
+            set column_perimeter [expr {2 * $length + 2 * $wide}]
             foreach owner $owners {
                 lassign $owner device net
-                set w [dict get $devices $device w]
                 set terminal [expr {$net eq [dict get $devices $device s] ? "s" : "d"}]
-                set area [expr {$w * $length * ($shared ? 0.5 : 1.0)}]
-                set perimeter [expr {(2 * $length + 2 * $w) * ($shared ? 0.5 : 1.0)}]
+                set area [expr {$column_area * ($shared ? 0.5 : 1.0)}]
+                set perimeter [expr {$column_perimeter * ($shared ? 0.5 : 1.0)}]
                 dict set geometry $device a$terminal [expr {[dict get $geometry $device a$terminal] + $area}]
                 dict set geometry $device p$terminal [expr {[dict get $geometry $device p$terminal] + $perimeter}]
             }

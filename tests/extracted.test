@@ -242,4 +242,54 @@ test extracted-mixed-cell {the mixed cell is the fast table under the mixed tabl
     list [dict get $setup code] $models
 } -result {LLLLHH/SH {MPO sky130_fd_pr__pfet_01v8_hvt}}
 
+# The study's extracted figures against the characteriser's Liberty, two separate
+# simulations of the same extracted netlists at tt_025C_1v80
+
+source [file join $root char libread.tcl]
+
+# A delay table read between its points, slew first
+proc bilinear {group slew load} {
+    lassign [ks::lib_values $group] slews loads values
+    set count [llength $loads]
+    for {set i 0} {$i < [llength $slews] - 2 && $slew > [lindex $slews $i+1]} {incr i} {}
+    for {set j 0} {$j < $count - 2 && $load > [lindex $loads $j+1]} {incr j} {}
+    set along_slew [expr {($slew - [lindex $slews $i]) / ([lindex $slews $i+1] - [lindex $slews $i])}]
+    set along_load [expr {($load - [lindex $loads $j]) / ([lindex $loads $j+1] - [lindex $loads $j])}]
+    set total 0.0
+    foreach di {0 1} ws [list [expr {1 - $along_slew}] $along_slew] {
+        foreach dj {0 1} wl [list [expr {1 - $along_load}] $along_load] {
+            set total [expr {$total + $ws * $wl * [lindex $values [expr {($i + $di) * $count + $j + $dj}]]}]
+        }
+    }
+    return $total
+}
+
+proc liberty_rise {library cell from slew load} {
+    foreach pin [ks::children [ks::lib_cell_group $library $cell] pin] {
+        foreach timing [ks::children $pin timing] {
+            if {[ks::attribute $timing related_pin] eq $from} {
+                return [bilinear [lindex [ks::children $timing cell_rise] 0] $slew $load]
+            }
+        }
+    }
+    error "Liberty: no arc from $from in $cell"
+}
+
+test extracted-beside-liberty {the worst arc and mean leakage of both extracted cells agree with the Liberty file within 3% and 5%} -body {
+    set library [ks::parse_liberty [file join $root build lib keeperslice__tt_025C_1v80.lib]]
+    set results [ks::read_extraction [file join $root build study extracted dom_ao21_1 results.tcl]]
+    set found {}
+    foreach kind {fast mixed} {
+        set figures [dict get $results cells $kind extracted]
+        set from [lindex [split [dict get $figures arc] _] 0]
+        set cell dom_ao21_1_$kind
+        set liberty_ps [expr {1e3 * [liberty_rise $library $cell $from \
+            [dict get $results slew_ns] [expr {[dict get $results load_ff] * 1e-3}]]}]
+        set liberty_pw [expr {1e3 * [ks::attribute [ks::lib_cell_group $library $cell] cell_leakage_power]}]
+        lappend found [expr {abs($liberty_ps / [dict get $figures delay] - 1) < 0.03}] \
+            [expr {abs($liberty_pw / [dict get $figures leakage] - 1) < 0.05}]
+    }
+    set found
+} -result {1 1 1 1}
+
 finish

@@ -63,6 +63,15 @@ test geometry-inv {the model's diffusion of inv_1 equals Magic's extraction} -bo
     compare_terminals [model_terminals $table] [extracted_terminals [file join $root build extracted inv_1.spice]]
 } -result {}
 
+test geometry-domino {the model's diffusion of both dom_ao21_1 cells, with their wide and narrow neighbours, equals Magic's extraction} -body {
+    set misses {}
+    foreach cell {dom_ao21_1_fast dom_ao21_1_mixed} {
+        set table [ks::read_table [file join $root cells $cell.tcl] $template]
+        lappend misses {*}[compare_terminals [model_terminals $table] [extracted_terminals [file join $root build extracted $cell.spice]]]
+    }
+    set misses
+} -result {}
+
 test geometry-vth-change {the model's stretched junctions in the probe equal Magic's extraction} -body {
     exec -ignorestderr sh -c "cd $root && signoff extract tests/cases/probe_vth.toml probe_vth > build/probe_vth.extract.txt 2>&1"
     set table [ks::read_table [file join $cases probe_vth.tcl] $template]

@@ -18,14 +18,14 @@ With these widths every cell meets the specification's keeper_hold and evaluate 
 
 | cell | keeper hold at ff (% of VDD) | evaluate at ss, -40 C (ps) | evaluate at ss, 100 C (ps) | slowest evaluate arc at tt (ps) | precharge arc at ss (ps) | droop at tt, ss, ff (% of VDD) |
 |---|---|---|---|---|---|---|
-| dom_and2_1_fast | 99.999 | 91 | 119 | 96.4 | 388 | |
-| dom_or2_1_fast | 99.999 | 71 | 87 | 82.1 | 399 | |
-| dom_ao21_1_fast | 99.999 | 95 | 125 | 99.1 | 457 | 2.6, 4.5, 1.6 |
+| dom_and2_1_fast | 99.999 | 91 | 119 | 96.4 | 389 | |
+| dom_or2_1_fast | 99.999 | 71 | 87 | 82.1 | 400 | |
+| dom_ao21_1_fast | 99.999 | 95 | 125 | 99.1 | 458 | 2.6, 4.5, 1.6 |
 | limit | at least 95 | at most 500 | at most 500 | | at most 1000 | at most 10 |
 
 ## Method
 
-Every figure comes from `make build/study/sizing.md` on inputs with SHA-256 digest `9daeba9534010cf1`. The study has no benches of its own. It writes the Vth assigner's decks with `ks::assign_deck`, takes the assigner's settings, and reads the results with the assigner's own procedures, so its figures are measured the same way as the assigner's. Each cell gets three decks, one at tt_025C_1v80, one at ss_100C_1v60 and one at ff_100C_1v95, and make runs each deck as a target of its own.
+Every figure comes from `make build/study/sizing.md` on inputs with SHA-256 digest `2d8b5833e27f9b3c`. The study has no benches of its own. It writes the Vth assigner's decks with `ks::assign_deck`, takes the assigner's settings, and reads the results with the assigner's own procedures, so its figures are measured the same way as the assigner's. Each cell gets three decks, one at tt_025C_1v80, one at ss_100C_1v60 and one at ff_100C_1v95, and make runs each deck as a target of its own.
 
 The figures are from schematic-level netlists. `ks::variant_subckt` writes each variant from its cell table with the source and drain areas and perimeters that the generator will draw, but there is no wiring capacitance or resistance, so the extracted cells will be somewhat slower. Each deck includes one corner section of the kit's combined models through `ks::model_lines` and sets the signoff SPICE options (`gmin=1e-15`). One deck holds every variant of one cell side by side at one corner, each variant with its own supplies and load, and each deck has its own folder under `build/study/sizing/` named by cell and run (score, slow or hot).
 
@@ -47,84 +47,84 @@ Inputs are straight ramps with a 20% to 80% time of 0.1 ns, successive input edg
 
 The keeper is 0.42/0.15, the smallest W that the template allows. With it the lowest X over every held-high state of the three cells, after 100 us at ff_100C_1v95, is 99.999% of VDD. Over every candidate variant it lies between 99.998% and 99.999% of VDD, 0.020 mV apart at 1.95 V. That is below ngspice's relative tolerance of 0.1% (1.95 mV here), so a wider keeper adds nothing that the hold bench can see. With the keeper's gate on CLK, so that it is off while evaluating, X falls to between 2.5% and 11.5% of VDD, under the 95% limit, so leakage at this corner is real and the keeper is what stops it.
 
-The weakest path of the chosen widths, in dom_ao21, reaches 10% of VDD within 125 ps at ss_100C_1v60, 25% of the 500 ps limit. Each further 0.21 um of keeper adds 13.1 to 25.4 ps to that figure. At 1.60 V every variant evaluates more slowly at 100 C than at -40 C, so 100 C sets the margin. The weakest path at 100 C is the A-B stack with its bottom input B rising last in dom_and2, the single device on B in dom_or2 and the A2-A1 stack with its bottom input A1 rising last in dom_ao21. In dom_or2 every path is a single device, and the paths at 100 C are less than 0.1 ps apart.
+The weakest path of the chosen widths, in dom_ao21, reaches 10% of VDD within 125 ps at ss_100C_1v60, 25% of the 500 ps limit. Each further 0.21 um of keeper adds 13.5 to 26.2 ps to that figure. At 1.60 V every variant evaluates more slowly at 100 C than at -40 C, so 100 C sets the margin. The weakest path at 100 C is the A-B stack with its bottom input B rising last in dom_and2, the single device on B in dom_or2 and the A2-A1 stack with its bottom input A1 rising last in dom_ao21. In dom_or2 every path is a single device, and the paths at 100 C are less than 0.1 ps apart.
 
 | cell | keeper | hold at ff (% of VDD) | evaluate at ss, -40 C (ps) | evaluate at ss, 100 C (ps) | slowest evaluate arc at tt (ps) |
 |---|---|---|---|---|---|
 | dom_and2_1_fast | gate on CLK | 11.519 | 81 | 99 | 82.5 |
 | dom_and2_1_fast | 0.42 | 99.999 | 91 | 119 | 96.4 |
-| dom_and2_1_fast | 0.63 | 99.999 | 98 | 142 | 107.0 |
-| dom_and2_1_fast | 0.84 | 99.998 | 111 | 167 | 120.8 |
-| dom_or2_1_fast | gate on CLK | 2.587 | 64 | 74 | 71.5 |
+| dom_and2_1_fast | 0.63 | 99.999 | 99 | 142 | 107.3 |
+| dom_and2_1_fast | 0.84 | 99.998 | 112 | 168 | 121.4 |
+| dom_or2_1_fast | gate on CLK | 2.587 | 64 | 74 | 71.6 |
 | dom_or2_1_fast | 0.42 | 99.999 | 71 | 87 | 82.1 |
-| dom_or2_1_fast | 0.63 | 99.999 | 76 | 101 | 91.3 |
-| dom_or2_1_fast | 0.84 | 99.999 | 84 | 116 | 100.7 |
-| dom_ao21_1_fast | gate on CLK | 2.535 | 84 | 104 | 85.3 |
+| dom_or2_1_fast | 0.63 | 99.999 | 77 | 101 | 91.5 |
+| dom_or2_1_fast | 0.84 | 99.999 | 85 | 117 | 101.2 |
+| dom_ao21_1_fast | gate on CLK | 2.535 | 84 | 104 | 85.4 |
 | dom_ao21_1_fast | 0.42 | 99.999 | 95 | 125 | 99.1 |
-| dom_ao21_1_fast | 0.63 | 99.999 | 103 | 148 | 109.6 |
-| dom_ao21_1_fast | 0.84 | 99.998 | 116 | 173 | 123.3 |
+| dom_ao21_1_fast | 0.63 | 99.999 | 103 | 149 | 110.0 |
+| dom_ao21_1_fast | 0.84 | 99.999 | 117 | 175 | 124.0 |
 
 ## Output inverter skew
 
-Y rises through the output pfet on every evaluate arc, so the pfet is the wide device. The nfet only pulls Y down during precharge, and we keep it at 0.42 um. At 0.63 um it would cut the precharge arc by 22 to 24 ps and add 3.6 to 3.9 ps to the evaluate arc through the extra gate load on X. The precharge arc of the chosen widths already meets its 1 ns bound by at least 543 ps.
+Y rises through the output pfet on every evaluate arc, so the pfet is the wide device. The nfet only pulls Y down during precharge, and we keep it at 0.42 um. At 0.63 um it would cut the precharge arc by 22 to 24 ps and add 3.6 to 3.9 ps to the evaluate arc through the extra gate load on X. The precharge arc of the chosen widths already meets its 1 ns bound by at least 542 ps.
 
 A wider pfet speeds the rise of Y but loads X. Each step adds 1.3 to 1.6 ps to the part of the arc up to X at 50%, and the whole arc gains less at each step. From 0.84 um the steps of 0.21 um cut the whole arc by 6.2 to 6.6, then 4.3 to 4.6, then 2.6 to 2.8 ps, and each step adds 13 to 14 ps to the precharge arc. We chose 1.26 um, 3 times the nfet width. The next step, to 1.47 um, would cut the arc by a further 2.6 to 2.8 ps (2.8% to 3.1% of the arc) for 17% more pfet width and 13 ps more on the precharge arc.
 
-We keep the precharge pfet at 0.42 um for the same reason as the output nfet. At 0.63 um it would cut the precharge arc by 104 to 131 ps, slow the evaluate arc by 0.6 to 0.7 ps and add gate load to CLK.
+We keep the precharge pfet at 0.42 um for the same reason as the output nfet. At 0.63 um it would cut the precharge arc by 103 to 130 ps, slow the evaluate arc by 0.9 to 1.0 ps and add gate load to CLK.
 
 | cell | output pfet | output nfet | evaluate arc at tt (ps) | input to X at 50% (ps) | precharge arc at ss (ps) |
 |---|---|---|---|---|---|
-| dom_and2_1_fast | 0.84 | 0.42 | 107.3 | 40.0 | 361 |
-| dom_and2_1_fast | 1.05 | 0.42 | 100.9 | 41.6 | 375 |
-| dom_and2_1_fast | 1.26 | 0.42 | 96.4 | 42.9 | 388 |
-| dom_and2_1_fast | 1.47 | 0.42 | 93.7 | 44.3 | 401 |
-| dom_and2_1_fast | 1.26 | 0.63 | 100.3 | 45.2 | 366 |
-| dom_or2_1_fast | 0.84 | 0.42 | 92.6 | 30.7 | 372 |
-| dom_or2_1_fast | 1.05 | 0.42 | 86.4 | 32.2 | 386 |
-| dom_or2_1_fast | 1.26 | 0.42 | 82.1 | 33.6 | 399 |
-| dom_or2_1_fast | 1.47 | 0.42 | 79.6 | 34.8 | 412 |
-| dom_or2_1_fast | 1.26 | 0.63 | 85.7 | 35.6 | 376 |
-| dom_ao21_1_fast | 0.84 | 0.42 | 110.2 | 42.1 | 431 |
-| dom_ao21_1_fast | 1.05 | 0.42 | 103.7 | 43.6 | 444 |
-| dom_ao21_1_fast | 1.26 | 0.42 | 99.1 | 44.9 | 457 |
-| dom_ao21_1_fast | 1.47 | 0.42 | 96.3 | 46.3 | 470 |
-| dom_ao21_1_fast | 1.26 | 0.63 | 103.0 | 47.1 | 433 |
+| dom_and2_1_fast | 0.84 | 0.42 | 107.3 | 40.0 | 362 |
+| dom_and2_1_fast | 1.05 | 0.42 | 100.8 | 41.5 | 376 |
+| dom_and2_1_fast | 1.26 | 0.42 | 96.4 | 42.9 | 389 |
+| dom_and2_1_fast | 1.47 | 0.42 | 93.7 | 44.3 | 402 |
+| dom_and2_1_fast | 1.26 | 0.63 | 100.3 | 45.2 | 367 |
+| dom_or2_1_fast | 0.84 | 0.42 | 92.6 | 30.7 | 374 |
+| dom_or2_1_fast | 1.05 | 0.42 | 86.4 | 32.2 | 387 |
+| dom_or2_1_fast | 1.26 | 0.42 | 82.1 | 33.5 | 400 |
+| dom_or2_1_fast | 1.47 | 0.42 | 79.6 | 34.8 | 413 |
+| dom_or2_1_fast | 1.26 | 0.63 | 85.7 | 35.6 | 377 |
+| dom_ao21_1_fast | 0.84 | 0.42 | 110.2 | 42.1 | 432 |
+| dom_ao21_1_fast | 1.05 | 0.42 | 103.7 | 43.6 | 445 |
+| dom_ao21_1_fast | 1.26 | 0.42 | 99.1 | 44.9 | 458 |
+| dom_ao21_1_fast | 1.47 | 0.42 | 96.3 | 46.3 | 471 |
+| dom_ao21_1_fast | 1.26 | 0.63 | 103.0 | 47.1 | 434 |
 
-With the precharge pfet at 0.63 um the precharge arc at ss takes 284 ps in dom_and2, 291 ps in dom_or2 and 326 ps in dom_ao21.
+With the precharge pfet at 0.63 um the precharge arc at ss takes 286 ps in dom_and2, 293 ps in dom_or2 and 328 ps in dom_ao21.
 
 ## Footer and pull-down widths
 
-The footer carries the current of every path, and its gate loads only CLK, so it is the cheapest place to buy evaluate speed. Going from 0.84 to 1.05 um cuts the slowest evaluate arc at tt by 3.8 ps in dom_and2, 5.9 ps in dom_or2 and 5.8 ps in dom_ao21, cuts the weakest path at ss and 100 C by 6.9 to 9.5 ps and adds 5.5 to 6.2 ps to the precharge arc. A footer of 1.26 um would bring its poly end cap into the poly keep-out at the bottom edge.
+The footer carries the current of every path, and its gate loads only CLK, so it is the cheapest place to buy evaluate speed. Going from 0.84 to 1.05 um cuts the slowest evaluate arc at tt by 3.8 ps in dom_and2, 5.9 ps in dom_or2 and 5.8 ps in dom_ao21, cuts the weakest path at ss and 100 C by 6.9 to 9.5 ps and adds 6.7 to 7.2 ps to the precharge arc. A footer of 1.26 um would bring its poly end cap into the poly keep-out at the bottom edge.
 
-We keep the pull-downs at 0.84 um. At 0.63 um they would add 7.4 to 9.6 ps to the slowest evaluate arc at tt. At 1.05 um they load X and the data inputs, and the arc shrinks by 4.7 ps in dom_and2, grows by 0.1 ps in dom_or2 and shrinks by 1.7 ps in dom_ao21. At the same time the precharge arc grows by 33 to 50 ps, the gate width on each data input grows by 25%, and the droop of dom_ao21 at ss rises from 4.5% to 5.6%.
+We keep the pull-downs at 0.84 um. At 0.63 um they would add 7.4 to 9.6 ps to the slowest evaluate arc at tt. At 1.05 um they load X and the data inputs, and the arc shrinks by 4.7 ps in dom_and2, grows by 0.1 ps in dom_or2 and shrinks by 1.7 ps in dom_ao21. At the same time the precharge arc grows by 31 to 49 ps, the gate width on each data input grows by 25%, and the droop of dom_ao21 at ss rises from 4.5% to 5.6%.
 
-In dom_ao21 the pull-downs need not all take one width. With B1 at 0.63 um the slowest evaluate arc becomes B1_A2, at 101.5 ps, 2.4 ps slower than with the chosen widths. The weakest path at ss and 100 C speeds up by 2.0 ps, the precharge arc shrinks by 18 ps and the gate width on B1 shrinks by 25%, while the droop at ss rises from 4.5% to 4.5%. With A1 and A2 at 1.05 um the slowest evaluate arc becomes CLK_A1_A2, at 96.3 ps, 2.8 ps (2.9%) faster than with the chosen widths. The weakest path at ss and 100 C speeds up by 9.6 ps, the precharge arc grows by 32 ps and the gate width on A1 and A2 grows by 25%, while the droop at ss rises from 4.5% to 5.6%. We keep every pull-down of dom_ao21 at 0.84 um, so that the three cells share one pull-down width.
+In dom_ao21 the pull-downs need not all take one width. With B1 at 0.63 um the slowest evaluate arc becomes B1_A2, at 101.7 ps, 2.6 ps slower than with the chosen widths. The weakest path at ss and 100 C speeds up by 1.4 ps, the precharge arc shrinks by 15 ps and the gate width on B1 shrinks by 25%, while the droop at ss rises from 4.5% to 4.5%. With A1 and A2 at 1.05 um the slowest evaluate arc becomes CLK_A1_A2, at 96.6 ps, 2.5 ps (2.5%) faster than with the chosen widths. The weakest path at ss and 100 C speeds up by 9.1 ps, the precharge arc grows by 34 ps and the gate width on A1 and A2 grows by 25%, while the droop at ss rises from 4.5% to 5.6%. We keep every pull-down of dom_ao21 at 0.84 um, so that the three cells share one pull-down width.
 
 | cell | footer | pull-down | evaluate at ss, 100 C (ps) | evaluate arc at tt (ps) | precharge arc at ss (ps) |
 |---|---|---|---|---|---|
-| dom_and2_1_fast | 0.63 | 0.84 | 145 | 110.3 | 377 |
+| dom_and2_1_fast | 0.63 | 0.84 | 145 | 110.5 | 378 |
 | dom_and2_1_fast | 0.84 | 0.84 | 128 | 100.2 | 382 |
-| dom_and2_1_fast | 1.05 | 0.84 | 119 | 96.4 | 388 |
-| dom_and2_1_fast | 1.05 | 0.63 | 138 | 106.0 | 355 |
+| dom_and2_1_fast | 1.05 | 0.84 | 119 | 96.4 | 389 |
+| dom_and2_1_fast | 1.05 | 0.63 | 138 | 106.0 | 357 |
 | dom_and2_1_fast | 1.05 | 1.05 | 111 | 91.7 | 421 |
-| dom_or2_1_fast | 0.63 | 0.84 | 108 | 99.0 | 387 |
+| dom_or2_1_fast | 0.63 | 0.84 | 108 | 99.2 | 388 |
 | dom_or2_1_fast | 0.84 | 0.84 | 94 | 88.0 | 393 |
-| dom_or2_1_fast | 1.05 | 0.84 | 87 | 82.1 | 399 |
-| dom_or2_1_fast | 1.05 | 0.63 | 97 | 89.6 | 364 |
+| dom_or2_1_fast | 1.05 | 0.84 | 87 | 82.1 | 400 |
+| dom_or2_1_fast | 1.05 | 0.63 | 97 | 89.6 | 367 |
 | dom_or2_1_fast | 1.05 | 1.05 | 83 | 82.2 | 434 |
-| dom_ao21_1_fast | 0.63 | 0.84 | 153 | 116.7 | 445 |
+| dom_ao21_1_fast | 0.63 | 0.84 | 153 | 116.9 | 446 |
 | dom_ao21_1_fast | 0.84 | 0.84 | 135 | 104.9 | 451 |
-| dom_ao21_1_fast | 1.05 | 0.84 | 125 | 99.1 | 457 |
-| dom_ao21_1_fast | 1.05 | 0.63 | 144 | 108.4 | 407 |
+| dom_ao21_1_fast | 1.05 | 0.84 | 125 | 99.1 | 458 |
+| dom_ao21_1_fast | 1.05 | 0.63 | 144 | 108.4 | 409 |
 | dom_ao21_1_fast | 1.05 | 1.05 | 117 | 97.5 | 507 |
-| dom_ao21_1_fast | 1.05 | B1 0.63, A1 and A2 0.84 | 123 | 101.5 | 439 |
-| dom_ao21_1_fast | 1.05 | B1 0.84, A1 and A2 1.05 | 116 | 96.3 | 490 |
+| dom_ao21_1_fast | 1.05 | B1 0.63, A1 and A2 0.84 | 124 | 101.7 | 443 |
+| dom_ao21_1_fast | 1.05 | B1 0.84, A1 and A2 1.05 | 116 | 96.6 | 492 |
 
 ## Charge sharing in dom_ao21
 
 In dom_ao21 the node N1 between A2 and A1 can share charge with X. The worst sequence first evaluates with A1 high and A2 low, which discharges N1 while X stays high. A1 then falls during precharge, and in the next evaluate phase A2 rises with A1 and B1 low. N1 is then connected to X with nothing else to discharge it. The droop is VDD less the lowest X within 1 ns of A2 rising.
 
-With the chosen widths X droops by 2.6% of VDD at tt, 4.5% at ss and 1.6% at ff, against the specification's limit of 10%. With the keeper's gate on CLK, X droops by up to 13.4% (at ss), past the limit, so the keeper is what keeps the droop within it. Each step of keeper width lowers the droop at every corner, to 2.3% at ss with a 0.84 um keeper, but the chosen keeper uses 45% of the budget at its worst corner, and each keeper step adds 22.6 to 25.4 ps to the weakest path of dom_ao21. With pull-downs of 0.63, 0.84 and 1.05 um the droop at ss is 3.4%, 4.5% and 5.6%, so a wider pull-down, which enlarges N1, raises the droop at every corner.
+With the chosen widths X droops by 2.6% of VDD at tt, 4.5% at ss and 1.6% at ff, against the specification's limit of 10%. With the keeper's gate on CLK, X droops by up to 13.3% (at ss), past the limit, so the keeper is what keeps the droop within it. Each step of keeper width lowers the droop at every corner, to 2.3% at ss with a 0.84 um keeper, but the chosen keeper uses 45% of the budget at its worst corner, and each keeper step adds 23.3 to 26.2 ps to the weakest path of dom_ao21. With pull-downs of 0.63, 0.84 and 1.05 um the droop at ss is 3.4%, 4.5% and 5.6%, so a wider pull-down, which enlarges N1, raises the droop at every corner.
 
 | keeper | pull-down | droop at tt_025C_1v80 (%) | droop at ss_100C_1v60 (%) | droop at ff_100C_1v95 (%) |
 |---|---|---|---|---|
@@ -133,4 +133,4 @@ With the chosen widths X droops by 2.6% of VDD at tt, 4.5% at ss and 1.6% at ff,
 | 0.84 | 0.84 | 1.4 | 2.3 | 0.9 |
 | 0.42 | 0.63 | 2.0 | 3.4 | 1.3 |
 | 0.42 | 1.05 | 3.2 | 5.6 | 2.0 |
-| gate on CLK | 0.84 | 10.5 | 13.4 | 6.6 |
+| gate on CLK | 0.84 | 10.5 | 13.3 | 6.6 |
