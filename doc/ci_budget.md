@@ -17,7 +17,7 @@ CI must finish within 60 minutes on a 2-core machine. Every job below was timed 
 | datasheets and pictures | `make -j2 built` | 10.6 s |
 | unit tests, with signoff's DRC and LVS on the probes | `tclsh tests/all.tcl` | 58.1 s |
 | sign-off, with its four faults | `signoff run signoff/keeperslice.toml` | 45.2 s |
-| whole CI run | `bash .ci/run` (make test) | see below |
+| whole CI run, at 293b606 | `bash .ci/run` (make test) | 505 s |
 
 Our budget for the finished library gives these steps, in minutes on 2 cores: Magic builds 3, extraction 1, characterisation 13, the assigner and its studies 4, LEF, Verilog and datasheets 1, the routed block 4, the hd adder 5, the 16-vector cross-checks 2, the 2^17 vectors, monotonicity and unit tests 2, and signoff with its faults 22. That leaves 3 minutes. The assigner and its studies take 3.1 of their 4 minutes today, most of it the 64 dynamic-stage variants of dom_ao21_1 at the typical corner. Characterisation takes 4.1 of its 13 minutes with two of the twelve cells drawn.
 
