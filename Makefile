@@ -5,7 +5,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed
+CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
 TYPICAL := tt_025C_1v80
 PROBES := probe_vth probe_vth_lvtn9 probe_vth_lvtn3b

@@ -5,12 +5,10 @@ namespace eval ks {
     variable ramp_share 0.6
     variable settle 0.1e-9
 
-    # domino sequence: the fixed clock edge ahead of a data edge or a leakage reading,
-    # how long the clock is high before a data input moves, and how long a leakage
-    # state with the clock high is held before it is read
+    # domino sequence: the fixed clock edge ahead of a data edge, and how long the
+    # clock is high before a data input moves
     variable clock_slew 0.01e-9
     variable clock_hold 0.3e-9
-    variable leak_hold 1e-6
 }
 
 # The corner section of the kit's combined library, with its files given in full
@@ -160,6 +158,9 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
         lappend lines ".option $options"
     }
     lappend lines "xdut [string tolower [dict get $table ports]] $cell"
+    if {[dict exists $plan clock]} {
+        lappend lines ".nodeset v(xdut.[string tolower [ks::dynamic_node $table]])=[ks::fmt $vdd]"
+    }
     lappend lines "v_vgnd vgnd 0 0" "v_vpwr vpwr 0 $vdd"
     foreach pin $inputs {
         lappend lines "[ks::source_name $pin] [string tolower $pin] 0 pwl(0 0 1 0)"
@@ -226,20 +227,13 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
     }
 
     # leakage
-    if {$domino} {
-        lappend lines "option method=gear"
-    }
     set state_index 0
     foreach state [dict get $plan states] {
-        if {$domino && [dict get $state [dict get $plan clock]]} {
-            lappend lines {*}[ks::domino_leak_lines $plan $state $vdd $state_index]
-        } else {
-            foreach pin $inputs {
-                set value [dict get $state $pin]
-                lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
-            }
-            lappend lines "op" "let leak$state_index = -i(v_vpwr)"
+        foreach pin $inputs {
+            set value [dict get $state $pin]
+            lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
         }
+        lappend lines "op" "let leak$state_index = -i(v_vpwr)"
         lappend lines "echo KS leak $state_index \$&leak$state_index"
         incr state_index
     }
@@ -248,30 +242,21 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
     ks::write_text $path [join $lines \n]
 }
 
-# A domino state with the clock high has two stable points where the function is false,
-# and a DC operating point can land on X low. So we reach it as the cell does: X
-# precharges with the clock low, the clock rises, and the supply current is read once the
-# cell has held the state for leak_hold. These runs use Gear integration, because the
-# trapezoidal rule rings by tens of nA in the supply current once the steps grow long.
-proc ks::domino_leak_lines {plan state vdd index} {
-    variable settle
-    variable ramp_share
-    variable clock_slew
-    variable leak_hold
-    set clock [dict get $plan clock]
-    set lines {}
-    foreach pin [dict get $plan inputs] {
-        if {$pin eq $clock} {
-            set pwl [ks::pwl_edges $vdd 0 [list [list $settle [expr {$clock_slew / $ramp_share}] 1]]]
-        } else {
-            set pwl [ks::pwl_edges $vdd [dict get $state $pin] {}]
+# The dynamic node of a domino cell, the drain of its precharge device. With the clock
+# high and the function false it has two stable points, and an operating point may land
+# on X low, so every domino deck sets X high as the starting guess. The precharged state
+# is the one the cell holds, and a short transient does not reach it: in dom_and2_1 at tt
+# with A high and B low, N1 is still at 1.65 V after 1 us against 1.59 V at the operating
+# point, which it reaches by 1 ms, and the supply current read at 1 us was 42% below the
+# operating point's. Every other operating point of the deck has one solution, which the
+# guess does not move.
+proc ks::dynamic_node {table} {
+    foreach {device entry} [dict get $table devices] {
+        if {[dict get $entry role] eq "precharge"} {
+            return [dict get $entry d]
         }
-        lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ $pwl \]"
     }
-    set stop [expr {$settle + $leak_hold}]
-    lappend lines "tran [ks::fmt [expr {$leak_hold / 100.0}]] [ks::fmt $stop]" \
-        "meas tran i$index find i(v_vpwr) at=[ks::fmt $stop]" "let leak$index = -i$index"
-    return $lines
+    error "domino cell [dict get $table name]: no precharge device"
 }
 
 # Every ngspice run reads this from its own folder. ng_nomodcheck skips ngspice's BSIM

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, and DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1.
+The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, and DR28 from signoff's arcs check on dom_and2_1_mixed.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - high
      - The bench takes the lowest X over all input states that leave X high, the worst being one series device off. The fault is named as the keeper gate moved from Y to CLK in dom_ao21_1_fast, which lets X fall to 5 to 19%.
      - The spec:keeper_hold row of signoff and the fault entry planted on it.
-     - Open. It waits for the first domino cells, the keeper_hold bench and the fault patch.
+     - Fixed. benches/keeper_hold.sp holds every cell in each state with one series device off as well as all low, and the keeper_gate_on_clk fault takes X of dom_ao21_1_fast down to 2.5% at ff_100C_1v95, which signoff's spec check catches.
    * - DR3
      - The CI budget summed to 57 of the 60 minutes and had no row for the report's ngspice runs. A 256-vector energy run on the 430-device adder took 74 to 274 s, 256 operating points took 62 s, and each ngspice process spent another 7.3 s loading models.
      - high
@@ -181,3 +181,10 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - Tall contacts (poly 0.27 wide, 0.33 high) 0.48 apart at y = 1.785, and the p row raised to 2.29 so that the keeper's poly keeps 0.21 from the B1 contact.
      - signoff's drc on both dom_ao21_1 cells, and tests/gencell.test for the tall contact.
      - Fixed.
+   * - DR28
+     - The characteriser read the leakage of a domino state with CLK high after a 1 us transient from precharge. In dom_and2_1_mixed at tt with A high and B low, N1 was still at 1.65 V there (1.59 V at the operating point, reached by 1 ms), and Liberty gave 3.37 pW against 5.84 pW, outside signoff's factor of 1.35.
+     - high
+     - Every leakage state is an operating point, and a domino deck starts it from X high (``.nodeset``), which is the state the cell holds after a precharge.
+     - signoff's arcs check on the leakage states of every domino cell, and tests/domino.test (domino-deck-leakage, domino-hand-deck).
+     - Fixed.
+

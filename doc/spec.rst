@@ -128,6 +128,8 @@ MPO sits over MNO and MPRE over MFOOT, so X and CLK each drive one poly column t
 
 dom_ao21_1 is 7 sites (3.22) wide, against 2.76 for sky130_fd_sc_hd__a21o_1. Five n devices with no extra diffusion and the edge keep-out of 0.135 on both sides fill exactly 6 sites, and the n row needs 0.125 more for the Vth change between MNO (nfet_01v8) and the footer (lvtn.3b) and 0.075 more for B1 after the wider footer, so 6 sites cannot hold it. The mixed cell is drawn from the same placement.
 
+dom_and2_1 keeps that placement with MB and MA in place of MB1, MA2 and MA1 (n row Y, MNO, VGND, MFOOT, NF, MB, N1, MA, X). It is 6 sites (2.76) wide, against 2.30 for sky130_fd_sc_hd__and2_1. Four n devices with plain columns and the edge keep-out already take 2.32, so 5 sites cannot hold it.
+
 Devices
 -------
 
@@ -241,7 +243,7 @@ A domino cell has its own form in Liberty and its own input sequence in our deck
    * - precharge arc
      - CLK falls from the operating point with CLK high and the function true, which has X low and Y high as its only solution
    * - leakage
-     - one ``leakage_power`` per input state in each clock phase (16 for dom_ao21_1). With CLK high and the function false, X can rest high or low at a DC operating point, so the cell is precharged, CLK rises, and the VPWR current is read after 1 us. These runs use Gear integration, because the trapezoidal rule rings by tens of nA in the supply current once the steps grow long
+     - one ``leakage_power`` per input state in each clock phase (16 for dom_ao21_1). With CLK high and the function false, X can rest high or low at a DC operating point, so the deck starts every operating point from X high, the state that the cell holds after a precharge. A transient from the precharge does not serve, because an inner node can take a millisecond to settle (design review, DR28)
    * - window of an arc
      - 0.5 ns past the input ramp plus 40 ps per fF of load. Against a run at ss with 2 ns and 60 ps per fF and steps of at most 0.5 ps, every delay and slew moved by at most 0.7 ps and every energy by less than 3%
    * - Verilog
@@ -280,6 +282,23 @@ These rows bind every domino cell after extraction. The stretch row is printed a
      - the same at 1.28 V, the lowest supply of the kit's own characterisation
      - none (not binding)
      - every corner, at -40 C and 100 C
+
+Each row is measured by a bench of our own in ``benches/``, which signoff runs on the extracted cells at every corner and temperature of the row. Every bench prints each drawn cell's figure under its own name (for example ``fall_ps_dom_and2_1_mixed``) and the worst of them under the row's figure, which is what signoff judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - bench
+     - what it drives
+   * - keeper_hold
+     - CLK precharges X for 2 ns and then stays high for 100 us. Each cell sits in every input state that leaves X high, which includes the states with one series device off and the others on
+   * - evaluate
+     - X is precharged, CLK rises, and 1 ns later the last input of each single pull-down path rises with a 0.1 ns slew. B1 alone and the A1-A2 stack with either input last in dom_ao21_1, the A-B stack with either input last in dom_and2_1. The slowest path counts
+   * - charge_share
+     - an evaluate with the bottom input of the stack high empties the inner node N1, the bottom input falls during the next precharge, and in the next evaluate the top input (A2, or A in dom_and2_1) rises alone. The droop is the lowest X after that edge
+   * - min_supply
+     - every cell in every input state, with inputs set at the start of a 2 ns precharge and a 5 ns evaluate after it. Y must be low at the end of the precharge and follow the Verilog function at the end of the evaluate. At 0.7 V and below it counts wrong outputs (12 at 0.5 V at ss_100C_1v60), so a count of 0 is not the bench missing them
 
 Vth assignment
 --------------

@@ -133,15 +133,17 @@ proc write_domino_deck {grid} {
     return [split [ks::read_text $::deck_path deck] \n]
 }
 
-test domino-deck-leakage {the eight CLK-low states take an operating point and the eight CLK-high states a transient, with Gear after the arcs} -body {
+test domino-deck-leakage {every leakage state takes an operating point, which starts from X high in a domino deck} -body {
     set lines [write_domino_deck $point]
-    set gear [lsearch -exact $lines "option method=gear"]
-    list [llength [lsearch -all -exact $lines op]] [llength [lsearch -all -regexp $lines {^meas tran i\d+ find i\(v_vpwr\) at=}]] \
-        [llength [lsearch -all -regexp $lines {^echo KS leak }]] [expr {$gear > [lindex [lsearch -all -glob $lines {echo KS arc *}] end]}] \
-        [llength [lsearch -all -regexp $lines {^tran }]]
+    list [llength [lsearch -all -exact $lines op]] [llength [lsearch -all -regexp $lines {^echo KS leak }]] \
+        [lsearch -all -inline -glob $lines .nodeset*] [llength [lsearch -all -regexp $lines {^tran }]]
 } -cleanup {
     file delete $deck_path
-} -result {8 8 16 1 23}
+} -result {16 16 {{.nodeset v(xdut.x)=1.8}} 15}
+
+test domino-dynamic-node {the dynamic node is the precharge device's drain, and a cell without one fails} -body {
+    list [ks::dynamic_node $table] [outcome {ks::dynamic_node [dict replace $table devices [dict create MN {role pulldown d X g A s VGND}]]}]
+} -result {X {domino cell dom_ao21_1_fast: no precharge device}}
 
 test domino-deck-pwl-rising {every PWL source of a domino deck has strictly increasing times} -body {
     set bad {}

@@ -1,0 +1,13 @@
+* dom_and2_1_mixed: footed domino AND2, Y = A & B & CLK
+.subckt dom_and2_1_mixed A B CLK Y VGND VPWR
+* precharge and keeper on the dynamic node X
+XMPRE X CLK VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMKEEP X Y VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* footer and the A-B stack, A next to X
+XMFOOT NF CLK VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.15
+XMB N1 B NF VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XMA X A N1 VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+* output inverter, skewed high, its pfet at the high Vth
+XMPO Y X VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15
+XMNO Y X VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends

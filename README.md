@@ -2,7 +2,7 @@
 
 keeperslice is a SKY130 standard-cell library of footed domino gates with low sleep leakage. The cells sit on our own 12-track template (site `ks12t`, 0.46 x 4.08 um) and are built by a Tcl generator that runs inside Magic with the sky130A technology file. Each cell is described by one table in `cells/`, its devices come from the kit's gencell generators, and our own procedures place and wire them. The library will be tiled into a pitch-matched 8-bit adder datapath and compared with the same adder on sky130_fd_sc_hd.
 
-Today the library holds the template, the generator, the characteriser, `inv_1`, `tap_1` and the carry cells `dom_ao21_1_fast` and `dom_ao21_1_mixed` with every view, the Vth assigner with its studies, and the tables of the other domino cells at schematic level. What is not built yet is listed, with its reason, in `signoff/pending`.
+Today the library holds the template, the generator, the characteriser, `inv_1`, `tap_1`, the carry cells `dom_ao21_1_fast` and `dom_ao21_1_mixed` and the generate cell `dom_and2_1_mixed`, each with every view, the benches of the dynamic margins, the Vth assigner with its studies, and the tables of the other domino cells at schematic level. What is not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Tools
 
@@ -49,6 +49,7 @@ Each generated page names its run by the make target and a SHA-256 digest of its
 | lib/ | Liberty at each corner, written by the characteriser |
 | verilog/ | Verilog models with delays from the typical Liberty file |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| benches/ | ngspice benches of the dynamic margins, which signoff runs on the extracted cells |
 | check/ | our own checks that signoff does not make, such as the template's edges in every built cell |
 | study/ | study inputs and drivers (the NAND2 table, the sizing study) |
 | tests/ | tcltest files, `tests/cases/` for inputs we write, `tests/misses` for listed misses |

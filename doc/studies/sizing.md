@@ -18,14 +18,14 @@ With these widths every cell meets the specification's keeper_hold and evaluate 
 
 | cell | keeper hold at ff (% of VDD) | evaluate at ss, -40 C (ps) | evaluate at ss, 100 C (ps) | slowest evaluate arc at tt (ps) | precharge arc at ss (ps) | droop at tt, ss, ff (% of VDD) |
 |---|---|---|---|---|---|---|
-| dom_and2_1_fast | 99.999 | 91 | 119 | 96.4 | 389 | |
+| dom_and2_1_fast | 99.999 | 91 | 120 | 96.6 | 393 | |
 | dom_or2_1_fast | 99.999 | 71 | 87 | 82.1 | 400 | |
 | dom_ao21_1_fast | 99.999 | 95 | 125 | 99.1 | 458 | 2.6, 4.5, 1.6 |
 | limit | at least 95 | at most 500 | at most 500 | | at most 1000 | at most 10 |
 
 ## Method
 
-Every figure comes from `make build/study/sizing.md` on inputs with SHA-256 digest `2d8b5833e27f9b3c`. The study has no benches of its own. It writes the Vth assigner's decks with `ks::assign_deck`, takes the assigner's settings, and reads the results with the assigner's own procedures, so its figures are measured the same way as the assigner's. Each cell gets three decks, one at tt_025C_1v80, one at ss_100C_1v60 and one at ff_100C_1v95, and make runs each deck as a target of its own.
+Every figure comes from `make build/study/sizing.md` on inputs with SHA-256 digest `898deaf9f8037668`. The study has no benches of its own. It writes the Vth assigner's decks with `ks::assign_deck`, takes the assigner's settings, and reads the results with the assigner's own procedures, so its figures are measured the same way as the assigner's. Each cell gets three decks, one at tt_025C_1v80, one at ss_100C_1v60 and one at ff_100C_1v95, and make runs each deck as a target of its own.
 
 The figures are from schematic-level netlists. `ks::variant_subckt` writes each variant from its cell table with the source and drain areas and perimeters that the generator will draw, but there is no wiring capacitance or resistance, so the extracted cells will be somewhat slower. Each deck includes one corner section of the kit's combined models through `ks::model_lines` and sets the signoff SPICE options (`gmin=1e-15`). One deck holds every variant of one cell side by side at one corner, each variant with its own supplies and load, and each deck has its own folder under `build/study/sizing/` named by cell and run (score, slow or hot).
 
@@ -51,10 +51,10 @@ The weakest path of the chosen widths, in dom_ao21, reaches 10% of VDD within 12
 
 | cell | keeper | hold at ff (% of VDD) | evaluate at ss, -40 C (ps) | evaluate at ss, 100 C (ps) | slowest evaluate arc at tt (ps) |
 |---|---|---|---|---|---|
-| dom_and2_1_fast | gate on CLK | 11.519 | 81 | 99 | 82.5 |
-| dom_and2_1_fast | 0.42 | 99.999 | 91 | 119 | 96.4 |
-| dom_and2_1_fast | 0.63 | 99.999 | 99 | 142 | 107.3 |
-| dom_and2_1_fast | 0.84 | 99.998 | 112 | 168 | 121.4 |
+| dom_and2_1_fast | gate on CLK | 11.519 | 81 | 99 | 82.8 |
+| dom_and2_1_fast | 0.42 | 99.999 | 91 | 120 | 96.6 |
+| dom_and2_1_fast | 0.63 | 99.999 | 99 | 143 | 107.4 |
+| dom_and2_1_fast | 0.84 | 99.998 | 112 | 169 | 121.4 |
 | dom_or2_1_fast | gate on CLK | 2.587 | 64 | 74 | 71.6 |
 | dom_or2_1_fast | 0.42 | 99.999 | 71 | 87 | 82.1 |
 | dom_or2_1_fast | 0.63 | 99.999 | 77 | 101 | 91.5 |
@@ -70,15 +70,15 @@ Y rises through the output pfet on every evaluate arc, so the pfet is the wide d
 
 A wider pfet speeds the rise of Y but loads X. Each step adds 1.3 to 1.6 ps to the part of the arc up to X at 50%, and the whole arc gains less at each step. From 0.84 um the steps of 0.21 um cut the whole arc by 6.2 to 6.6, then 4.3 to 4.6, then 2.6 to 2.8 ps, and each step adds 13 to 14 ps to the precharge arc. We chose 1.26 um, 3 times the nfet width. The next step, to 1.47 um, would cut the arc by a further 2.6 to 2.8 ps (2.8% to 3.1% of the arc) for 17% more pfet width and 13 ps more on the precharge arc.
 
-We keep the precharge pfet at 0.42 um for the same reason as the output nfet. At 0.63 um it would cut the precharge arc by 103 to 130 ps, slow the evaluate arc by 0.9 to 1.0 ps and add gate load to CLK.
+We keep the precharge pfet at 0.42 um for the same reason as the output nfet. At 0.63 um it would cut the precharge arc by 105 to 130 ps, slow the evaluate arc by 0.9 to 1.0 ps and add gate load to CLK.
 
 | cell | output pfet | output nfet | evaluate arc at tt (ps) | input to X at 50% (ps) | precharge arc at ss (ps) |
 |---|---|---|---|---|---|
-| dom_and2_1_fast | 0.84 | 0.42 | 107.3 | 40.0 | 362 |
-| dom_and2_1_fast | 1.05 | 0.42 | 100.8 | 41.5 | 376 |
-| dom_and2_1_fast | 1.26 | 0.42 | 96.4 | 42.9 | 389 |
-| dom_and2_1_fast | 1.47 | 0.42 | 93.7 | 44.3 | 402 |
-| dom_and2_1_fast | 1.26 | 0.63 | 100.3 | 45.2 | 367 |
+| dom_and2_1_fast | 0.84 | 0.42 | 107.5 | 40.1 | 366 |
+| dom_and2_1_fast | 1.05 | 0.42 | 101.1 | 41.7 | 380 |
+| dom_and2_1_fast | 1.26 | 0.42 | 96.6 | 43.1 | 393 |
+| dom_and2_1_fast | 1.47 | 0.42 | 93.9 | 44.5 | 406 |
+| dom_and2_1_fast | 1.26 | 0.63 | 100.5 | 45.3 | 370 |
 | dom_or2_1_fast | 0.84 | 0.42 | 92.6 | 30.7 | 374 |
 | dom_or2_1_fast | 1.05 | 0.42 | 86.4 | 32.2 | 387 |
 | dom_or2_1_fast | 1.26 | 0.42 | 82.1 | 33.5 | 400 |
@@ -90,23 +90,23 @@ We keep the precharge pfet at 0.42 um for the same reason as the output nfet. At
 | dom_ao21_1_fast | 1.47 | 0.42 | 96.3 | 46.3 | 471 |
 | dom_ao21_1_fast | 1.26 | 0.63 | 103.0 | 47.1 | 434 |
 
-With the precharge pfet at 0.63 um the precharge arc at ss takes 286 ps in dom_and2, 293 ps in dom_or2 and 328 ps in dom_ao21.
+With the precharge pfet at 0.63 um the precharge arc at ss takes 288 ps in dom_and2, 293 ps in dom_or2 and 328 ps in dom_ao21.
 
 ## Footer and pull-down widths
 
 The footer carries the current of every path, and its gate loads only CLK, so it is the cheapest place to buy evaluate speed. Going from 0.84 to 1.05 um cuts the slowest evaluate arc at tt by 3.8 ps in dom_and2, 5.9 ps in dom_or2 and 5.8 ps in dom_ao21, cuts the weakest path at ss and 100 C by 6.9 to 9.5 ps and adds 6.7 to 7.2 ps to the precharge arc. A footer of 1.26 um would bring its poly end cap into the poly keep-out at the bottom edge.
 
-We keep the pull-downs at 0.84 um. At 0.63 um they would add 7.4 to 9.6 ps to the slowest evaluate arc at tt. At 1.05 um they load X and the data inputs, and the arc shrinks by 4.7 ps in dom_and2, grows by 0.1 ps in dom_or2 and shrinks by 1.7 ps in dom_ao21. At the same time the precharge arc grows by 31 to 49 ps, the gate width on each data input grows by 25%, and the droop of dom_ao21 at ss rises from 4.5% to 5.6%.
+We keep the pull-downs at 0.84 um. At 0.63 um they would add 7.4 to 9.4 ps to the slowest evaluate arc at tt. At 1.05 um they load X and the data inputs, and the arc shrinks by 4.5 ps in dom_and2, grows by 0.1 ps in dom_or2 and shrinks by 1.7 ps in dom_ao21. At the same time the precharge arc grows by 32 to 49 ps, the gate width on each data input grows by 25%, and the droop of dom_ao21 at ss rises from 4.5% to 5.6%.
 
 In dom_ao21 the pull-downs need not all take one width. With B1 at 0.63 um the slowest evaluate arc becomes B1_A2, at 101.7 ps, 2.6 ps slower than with the chosen widths. The weakest path at ss and 100 C speeds up by 1.4 ps, the precharge arc shrinks by 15 ps and the gate width on B1 shrinks by 25%, while the droop at ss rises from 4.5% to 4.5%. With A1 and A2 at 1.05 um the slowest evaluate arc becomes CLK_A1_A2, at 96.6 ps, 2.5 ps (2.5%) faster than with the chosen widths. The weakest path at ss and 100 C speeds up by 9.1 ps, the precharge arc grows by 34 ps and the gate width on A1 and A2 grows by 25%, while the droop at ss rises from 4.5% to 5.6%. We keep every pull-down of dom_ao21 at 0.84 um, so that the three cells share one pull-down width.
 
 | cell | footer | pull-down | evaluate at ss, 100 C (ps) | evaluate arc at tt (ps) | precharge arc at ss (ps) |
 |---|---|---|---|---|---|
-| dom_and2_1_fast | 0.63 | 0.84 | 145 | 110.5 | 378 |
-| dom_and2_1_fast | 0.84 | 0.84 | 128 | 100.2 | 382 |
-| dom_and2_1_fast | 1.05 | 0.84 | 119 | 96.4 | 389 |
-| dom_and2_1_fast | 1.05 | 0.63 | 138 | 106.0 | 357 |
-| dom_and2_1_fast | 1.05 | 1.05 | 111 | 91.7 | 421 |
+| dom_and2_1_fast | 0.63 | 0.84 | 146 | 111.0 | 381 |
+| dom_and2_1_fast | 0.84 | 0.84 | 129 | 100.4 | 386 |
+| dom_and2_1_fast | 1.05 | 0.84 | 120 | 96.6 | 393 |
+| dom_and2_1_fast | 1.05 | 0.63 | 138 | 106.0 | 360 |
+| dom_and2_1_fast | 1.05 | 1.05 | 112 | 92.1 | 425 |
 | dom_or2_1_fast | 0.63 | 0.84 | 108 | 99.2 | 388 |
 | dom_or2_1_fast | 0.84 | 0.84 | 94 | 88.0 | 393 |
 | dom_or2_1_fast | 1.05 | 0.84 | 87 | 82.1 | 400 |

@@ -3,7 +3,7 @@
 
 The assigner starts from dom_and2_1_fast, the rule-based fast cell, and splits it into its dynamic stage and its output inverter. Every Vth choice of each part's diffusion groups is simulated at schematic level with the other part fast, with the source and drain geometry that the generator draws for that choice. A variant that breaks a dynamic margin or the precharge bound is rejected before any pruning. The survivors of each part are pruned on delay and leakage, every pair of survivors is simulated again as a whole cell, and the least leaky cell within the penalty becomes dom_and2_1_mixed.
 
-Figures come from `make build/assign/vth_dom_and2_1.md` on inputs with SHA-256 digest `47550b1a392d2ff0`, on the netlists that `assign/netlist.tcl` writes from the cell table.
+Figures come from `make build/assign/vth_dom_and2_1.md` on inputs with SHA-256 digest `cb9990473eff9b4e`, on the netlists that `assign/netlist.tcl` writes from the cell table.
 
 Delays are at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews. Leakage is the mean over every input state with CLK low and with CLK high, at tt_025C_1v80. The precharge arc (CLK falling to Y falling) is at ss_100C_1v60 and must finish within 1.0 ns. The margins are the specification's keeper_hold (at least 95% at ff_100C_1v95), evaluate (at most 500 ps at ss_100C_1v60, -40 and 100 C) and, where the cell has a charge-sharing sequence, charge_share (at most 10%). The penalty on the critical arc is 20%. The minimum-supply row is not simulated here; signoff judges it on the drawn cells.
 
@@ -22,49 +22,49 @@ Adding the survivors' delays and leakages gives 20 pairs, of which 18 are not do
 
 | variant | worst evaluate delay of the part (ps) | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) |
 |---|---|---|---|---|---|
-| LLLHH | 42.9 | 389.1 | 1.39 | 3.98 | 2.68 |
-| LLSHH | 52.7 | 395.6 | 0.134 | 3.98 | 2.06 |
-| SLLHH | 54.1 | 392.9 | 1.13 | 2.82 | 1.98 |
+| LLLHH | 43.1 | 392.6 | 1.39 | 3.98 | 2.68 |
+| LLSHH | 52.9 | 396.8 | 0.134 | 3.98 | 2.06 |
+| SLLHH | 54.1 | 395.0 | 1.13 | 2.82 | 1.98 |
 | SLSHH | 56.1 | 398.9 | 0.118 | 2.82 | 1.47 |
-| SSSHH | 58.6 | 397.5 | 0.107 | 2.17 | 1.14 |
+| SSSHH | 58.8 | 401.0 | 0.108 | 2.17 | 1.14 |
 
 ## Surviving inverter variants
 
 | variant | worst evaluate delay of the part (ps) | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) |
 |---|---|---|---|---|---|
-| LS | 53.0 | 363.9 | 545 | 409 | 477 |
-| LH | 71.3 | 358.5 | 2.59 | 2.31 | 2.45 |
-| SS | 53.5 | 389.1 | 545 | 409 | 477 |
-| SH | 71.9 | 383.4 | 2.59 | 1.95 | 2.27 |
+| LS | 53.0 | 367.3 | 545 | 409 | 477 |
+| LH | 71.3 | 361.9 | 2.59 | 2.31 | 2.45 |
+| SS | 53.5 | 392.6 | 545 | 409 | 477 |
+| SH | 72.0 | 386.9 | 2.59 | 1.95 | 2.27 |
 
 ## Whole cells
 
-The fast cell's critical arc is 96.4 ps, so the penalty allows 115.7 ps.
+The fast cell's critical arc is 96.6 ps, so the penalty allows 115.9 ps.
 
 | variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fast | B_A | 96.4 | +0.0% | 389.1 | 546 | 412 | 479 | 100.0 | 119.3 | reference |
-| LLLHH/LS | B_A | 95.3 | -1.1% | 363.9 | 546 | 413 | 479 | 100.0 | 118.2 | leakier than the chosen |
-| LLLHH/LH | B_A | 111.3 | +15.4% | 358.5 | 3.97 | 6.29 | 5.13 | 100.0 | 123.8 | leakier than the chosen |
-| LLLHH/SS | B_A | 96.4 | +0.0% | 389.1 | 546 | 412 | 479 | 100.0 | 119.3 | leakier than the chosen |
-| LLLHH/SH | B_A | 112.6 | +16.8% | 383.4 | 3.97 | 5.93 | 4.95 | 100.0 | 125.1 | **chosen** |
-| LLSHH/LS | CLK_A_B | 104.0 | +7.9% | 370.2 | 545 | 413 | 479 | 100.0 | 121.3 | leakier than the chosen |
-| LLSHH/LH | CLK_A_B | 119.8 | +24.2% | 364.8 | 2.72 | 6.29 | 4.51 | 100.0 | 127.5 | over the penalty |
-| LLSHH/SS | CLK_A_B | 105.0 | +8.9% | 395.6 | 545 | 412 | 479 | 100.0 | 122.5 | leakier than the chosen |
-| LLSHH/SH | CLK_A_B | 121.0 | +25.6% | 389.8 | 2.72 | 5.93 | 4.33 | 100.0 | 128.9 | over the penalty |
-| SLLHH/LS | A_B | 106.5 | +10.5% | 367.6 | 546 | 412 | 479 | 100.0 | 127.9 | leakier than the chosen |
-| SLLHH/LH | A_B | 122.5 | +27.0% | 362.3 | 3.72 | 5.14 | 4.43 | 100.0 | 134.3 | over the penalty |
-| SLLHH/SS | A_B | 107.6 | +11.6% | 392.9 | 546 | 411 | 479 | 100.0 | 129.2 | leakier than the chosen |
-| SLLHH/SH | A_B | 123.8 | +28.5% | 387.1 | 3.72 | 4.78 | 4.25 | 100.0 | 135.8 | over the penalty |
-| SLSHH/LS | CLK_A_B | 108.1 | +12.1% | 373.4 | 545 | 412 | 478 | 100.0 | 131.1 | leakier than the chosen |
-| SLSHH/LH | CLK_A_B | 124.0 | +28.6% | 368.0 | 2.7 | 5.14 | 3.92 | 100.0 | 138.2 | over the penalty |
-| SLSHH/SS | CLK_A_B | 109.1 | +13.2% | 398.9 | 545 | 411 | 478 | 100.0 | 132.5 | leakier than the chosen |
-| SLSHH/SH | CLK_A_B | 125.4 | +30.1% | 393.1 | 2.7 | 4.78 | 3.74 | 100.0 | 139.8 | over the penalty |
-| SSSHH/LS | B_A | 112.1 | +16.3% | 372.2 | 545 | 411 | 478 | 100.0 | 143.8 | leakier than the chosen |
-| SSSHH/LH | B_A | 128.5 | +33.3% | 366.8 | 2.69 | 4.49 | 3.59 | 100.0 | 151.6 | over the penalty |
-| SSSHH/SS | B_A | 113.2 | +17.4% | 397.5 | 545 | 411 | 478 | 100.0 | 145.3 | leakier than the chosen |
-| SSSHH/SH | B_A | 129.9 | +34.8% | 391.7 | 2.69 | 4.13 | 3.41 | 100.0 | 153.4 | over the penalty |
+| fast | B_A | 96.6 | +0.0% | 392.6 | 546 | 412 | 479 | 100.0 | 119.8 | reference |
+| LLLHH/LS | B_A | 95.5 | -1.1% | 367.3 | 546 | 413 | 479 | 100.0 | 118.6 | leakier than the chosen |
+| LLLHH/LH | B_A | 111.5 | +15.4% | 361.9 | 3.97 | 6.29 | 5.13 | 100.0 | 124.3 | leakier than the chosen |
+| LLLHH/SS | B_A | 96.6 | +0.0% | 392.6 | 546 | 412 | 479 | 100.0 | 119.8 | leakier than the chosen |
+| LLLHH/SH | B_A | 112.8 | +16.8% | 386.9 | 3.97 | 5.93 | 4.95 | 100.0 | 125.5 | **chosen** |
+| LLSHH/LS | CLK_A_B | 104.2 | +7.9% | 371.4 | 545 | 413 | 479 | 100.0 | 121.7 | leakier than the chosen |
+| LLSHH/LH | CLK_A_B | 120.0 | +24.2% | 366.0 | 2.72 | 6.29 | 4.51 | 100.0 | 128.0 | over the penalty |
+| LLSHH/SS | CLK_A_B | 105.2 | +8.9% | 396.8 | 545 | 412 | 479 | 100.0 | 122.9 | leakier than the chosen |
+| LLSHH/SH | CLK_A_B | 121.2 | +25.5% | 391.1 | 2.72 | 5.93 | 4.33 | 100.0 | 129.3 | over the penalty |
+| SLLHH/LS | A_B | 106.5 | +10.3% | 369.6 | 546 | 412 | 479 | 100.0 | 127.9 | leakier than the chosen |
+| SLLHH/LH | A_B | 122.5 | +26.8% | 364.3 | 3.72 | 5.14 | 4.43 | 100.0 | 134.4 | over the penalty |
+| SLLHH/SS | A_B | 107.6 | +11.4% | 395.0 | 546 | 411 | 479 | 100.0 | 129.2 | leakier than the chosen |
+| SLLHH/SH | A_B | 123.8 | +28.2% | 389.2 | 3.72 | 4.78 | 4.25 | 100.0 | 135.8 | over the penalty |
+| SLSHH/LS | CLK_A_B | 108.1 | +11.9% | 373.4 | 545 | 412 | 478 | 100.0 | 131.1 | leakier than the chosen |
+| SLSHH/LH | CLK_A_B | 124.0 | +28.4% | 368.0 | 2.7 | 5.14 | 3.92 | 100.0 | 138.2 | over the penalty |
+| SLSHH/SS | CLK_A_B | 109.1 | +13.0% | 398.9 | 545 | 411 | 478 | 100.0 | 132.5 | leakier than the chosen |
+| SLSHH/SH | CLK_A_B | 125.4 | +29.8% | 393.1 | 2.7 | 4.78 | 3.74 | 100.0 | 139.8 | over the penalty |
+| SSSHH/LS | B_A | 112.3 | +16.2% | 375.6 | 545 | 411 | 478 | 100.0 | 144.3 | leakier than the chosen |
+| SSSHH/LH | B_A | 128.7 | +33.3% | 370.2 | 2.69 | 4.49 | 3.59 | 100.0 | 152.2 | over the penalty |
+| SSSHH/SS | B_A | 113.4 | +17.4% | 401.0 | 545 | 411 | 478 | 100.0 | 145.7 | leakier than the chosen |
+| SSSHH/SH | B_A | 130.2 | +34.7% | 395.2 | 2.69 | 4.13 | 3.41 | 100.0 | 153.9 | over the penalty |
 
 ## Choice
 
-dom_and2_1_mixed takes variant LLLHH/SH. It is the least leaky whole cell that keeps every margin and the precharge bound within the 20% penalty. Its mean leakage is 4.95 pW against 479 pW for the fast cell (99.0% less), and its critical arc is 112.6 ps against 96.4 ps (+16.8%). The paper keeps every variant that no other dominates as a library cell, while we draw this one variant and list the other survivors in the table above.
+dom_and2_1_mixed takes variant LLLHH/SH. It is the least leaky whole cell that keeps every margin and the precharge bound within the 20% penalty. Its mean leakage is 4.95 pW against 479 pW for the fast cell (99.0% less), and its critical arc is 112.8 ps against 96.6 ps (+16.8%). The paper keeps every variant that no other dominates as a library cell, while we draw this one variant and list the other survivors in the table above.
