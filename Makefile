@@ -38,12 +38,13 @@ PNGS := $(CELLS:%=build/datasheets/%.png)
 MIXED := $(ASSIGNED:%=build/assign/%_mixed.tcl)
 STUDIES := $(ASSIGNED:%=build/assign/vth_%.md) build/assign/nand2.md
 SIZING_PAGE := build/study/sizing.md
-BUILT := $(BUILT_LEF) $(LIBS) $(VERILOG) $(DATASHEETS) $(PNGS) $(MIXED) $(STUDIES) $(SIZING_PAGE)
+MARGINS_PAGE := build/study/margins.md
+BUILT := $(BUILT_LEF) $(LIBS) $(VERILOG) $(DATASHEETS) $(PNGS) $(MIXED) $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE)
 
 # source files of a rule, which a generated page names by their digest
 sources = $(sort $(filter-out build/%,$^))
 
-.PHONY: all cells char assign studies built views probes test unit signoff clean
+.PHONY: all cells char assign studies margins built views probes test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -58,7 +59,9 @@ char: $(LIBS) $(VERILOG)
 
 assign: $(MIXED) $(STUDIES)
 
-studies: $(STUDIES) $(SIZING_PAGE)
+studies: $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE)
+
+margins: $(MARGINS_PAGE)
 
 built: $(BUILT)
 
@@ -67,7 +70,7 @@ views: built
 	cp $(BUILT_LEF) lef/
 	cp $(MIXED) cells/
 	mkdir -p doc/studies lib verilog doc/datasheets
-	cp $(STUDIES) $(SIZING_PAGE) doc/studies/
+	cp $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) doc/studies/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) $(PNGS) doc/datasheets/
@@ -182,6 +185,40 @@ build/study/extracted/%/deck.sp: build/extracted/stamp cells/%_fast.tcl cells/%_
 
 build/study/extracted/%/results.tcl: build/study/extracted/%/ngspice.txt $(EXTRACTION)
 	tclsh study/extracted/run.tcl results $* $@
+
+# The margin benches under signoff sim, each target in its own folder. A sim empties
+# build/signoff/keeperslice.sim.BENCH first, so each target copies the run logs it needs.
+MARGIN_BENCHES := keeper_hold evaluate charge_share min_supply
+MARGIN_INPUTS := $(SPICE_CONFIG) $(LIMITS) $(GDS)
+MARGIN_SIMS := $(MARGIN_BENCHES:%=build/study/margins/%/nominal/sim.txt) \
+	$(foreach bench,keeper_hold evaluate,build/study/margins/$(bench)/mismatch/sim.txt)
+
+# signoff sim exits 1 when a row is missed. We still want the page then, so only a higher
+# status stops here, and the page refuses a failed run from sim.txt. With -j 1, make -jN
+# runs at most N ngspice processes.
+define margin_sim
+	@rm -rf $(@D)
+	@mkdir -p $(@D)
+	signoff sim -j 1 $(SPICE_CONFIG) $(1) > $(@D)/sim.part 2>&1; test $$? -le 1 || { cat $(@D)/sim.part; exit 1; }
+	cd build/signoff/keeperslice.sim.$(word 1,$(1))/spec/$(word 1,$(1)) && for run in *; do \
+		mkdir -p $(CURDIR)/$(@D)/$$run && cp $$run/run.log $(CURDIR)/$(@D)/$$run/ || exit 1; done
+	mv $(@D)/sim.part $@
+endef
+
+$(MARGIN_BENCHES:%=build/study/margins/%/nominal/sim.txt): build/study/margins/%/nominal/sim.txt: benches/%.sp $(MARGIN_INPUTS)
+	$(call margin_sim,$*)
+
+# Mismatch samples at the rows' own corners. Each sim waits for the nominal one of its
+# bench, which would otherwise empty the folder it copies from.
+build/study/margins/keeper_hold/mismatch/sim.txt: benches/keeper_hold.sp $(MARGIN_INPUTS) | build/study/margins/keeper_hold/nominal/sim.txt
+	$(call margin_sim,keeper_hold --corner ff_100C_1v95 --samples 30)
+
+build/study/margins/evaluate/mismatch/sim.txt: benches/evaluate.sp $(MARGIN_INPUTS) | build/study/margins/evaluate/nominal/sim.txt
+	$(call margin_sim,evaluate --corner ss_100C_1v60 --samples 30)
+
+$(MARGINS_PAGE): $(MARGIN_SIMS) study/margins/run.tcl char/corners.tcl $(GEN) $(MARGIN_BENCHES:%=benches/%.sp) \
+		$(SPICE_CONFIG) $(LIMITS) $(CELLS:%=cells/%.tcl)
+	KS_INPUTS='$(sources)' tclsh study/margins/run.tcl page $@
 
 unit: built probes
 	tclsh tests/all.tcl

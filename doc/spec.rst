@@ -271,7 +271,7 @@ These rows bind every domino cell after extraction. The stretch row is printed a
      - at most 500 ps
      - ss_100C_1v60, at -40 C and 100 C
    * - charge_share
-     - droop of the dynamic node of dom_ao21 in the worst charge-sharing sequence
+     - droop of the dynamic node in the worst charge-sharing sequence, in every drawn domino cell with an inner stack node (dom_ao21_1 and dom_and2_1)
      - at most 10% of VDD
      - every corner
    * - min_supply

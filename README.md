@@ -29,6 +29,7 @@ make test     # builds the same, runs the tcltest unit tests, then signoff run s
 | cells/*_mixed.tcl | the Vth assigner, assign/assign.tcl |
 | doc/studies/vth_*.md, doc/studies/nand2.md | the Vth assigner and the NAND2 study |
 | doc/studies/sizing.md | the sizing study, study/sizing/run.tcl |
+| doc/studies/margins.md | study/margins/run.tcl from `signoff sim` runs of the margin benches |
 | doc/datasheets/*.md, *.png | char/datasheet.tcl and char/layout_png.py |
 
 Each generated page names its run by the make target and a SHA-256 digest of its source files, never by a commit, so a clean rebuild gives the committed file byte for byte and signoff's rebuilt check can compare every one of them. After `make` on a clean clone, `git status` is clean.
@@ -51,6 +52,6 @@ Each generated page names its run by the make target and a SHA-256 digest of its
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | benches/ | ngspice benches of the dynamic margins, which signoff runs on the extracted cells |
 | check/ | our own checks that signoff does not make, such as the template's edges in every built cell |
-| study/ | study inputs and drivers (the NAND2 table, the sizing study) |
+| study/ | study inputs and drivers (the NAND2 table, the sizing study, the extracted cells beside the schematic level, the margins page) |
 | tests/ | tcltest files, `tests/cases/` for inputs we write, `tests/misses` for listed misses |
 | doc/ | specification, design review, CI budget, one datasheet per cell, studies |
