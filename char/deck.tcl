@@ -55,29 +55,6 @@ proc ks::pwl {vdd from_value to_value t0 ramp} {
     return [list {*}$points [ks::fmt [expr {$t0 + $ramp}]] $v1]
 }
 
-# PWL points of one input through several edges, each {start ramp to_value} in time order
-proc ks::pwl_edges {vdd from_value edges} {
-    if {[llength $edges] == 0} {
-        return [ks::pwl $vdd $from_value $from_value 0 1e-12]
-    }
-    set points [list 0 [ks::fmt [expr {$from_value * $vdd}]]]
-    set value $from_value
-    set last -1
-    foreach edge $edges {
-        lassign $edge t0 ramp to_value
-        if {$ramp <= 0 || $t0 < 0 || $t0 <= $last} {
-            error "PWL ramp of $ramp s at $t0 s: the ramp must be positive and start at or after 0 and after the edge before"
-        }
-        if {$t0 > 0} {
-            lappend points [ks::fmt $t0] [ks::fmt [expr {$value * $vdd}]]
-        }
-        set last [expr {$t0 + $ramp}]
-        set value $to_value
-        lappend points [ks::fmt $last] [ks::fmt [expr {$value * $vdd}]]
-    }
-    return $points
-}
-
 # Input waveforms of one domino case and the start of its measured edge. A data edge or
 # a rising clock edge starts from the operating point with the clock low, where X is
 # precharged, and a data edge comes once the clock has risen and settled. A falling
@@ -95,18 +72,18 @@ proc ks::domino_edge {plan arc case vdd ramp} {
     foreach pin [dict get $plan inputs] {
         if {$pin ne $from && $pin ne $clock} {
             set value [dict get $case side $pin]
-            dict set pwls $pin [ks::pwl_edges $vdd $value {}]
+            dict set pwls $pin [ks::pwl $vdd $value $value 0 1e-12]
         }
     }
     set start $settle
     if {$from ne $clock} {
         set start [expr {$settle + $fast + $clock_hold}]
-        dict set pwls $clock [ks::pwl_edges $vdd 0 [list [list $settle $fast 1]]]
-        dict set pwls $from [ks::pwl_edges $vdd 0 [list [list $start $ramp 1]]]
+        dict set pwls $clock [ks::pwl $vdd 0 1 $settle $fast]
+        dict set pwls $from [ks::pwl $vdd 0 1 $start $ramp]
     } elseif {[dict get $case input_edge] eq "rise"} {
-        dict set pwls $clock [ks::pwl_edges $vdd 0 [list [list $start $ramp 1]]]
+        dict set pwls $clock [ks::pwl $vdd 0 1 $start $ramp]
     } else {
-        dict set pwls $clock [ks::pwl_edges $vdd 1 [list [list $start $ramp 0]]]
+        dict set pwls $clock [ks::pwl $vdd 1 0 $start $ramp]
     }
     return [list $start $pwls]
 }

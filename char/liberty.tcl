@@ -26,27 +26,6 @@ proc ks::when {state} {
     return [join $terms &]
 }
 
-# A function without the parentheses that enclose all of it, as in (((A1&A2)|B1)&CLK)
-proc ks::bare_function {function} {
-    set text [string trim $function]
-    while {[string index $text 0] eq "(" && [string index $text end] eq ")"} {
-        set depth 0
-        set index 0
-        foreach char [split $text ""] {
-            if {$char eq "("} {
-                incr depth
-            } elseif {$char eq ")"} {
-                incr depth -1
-                if {$depth == 0 && $index < [string length $text] - 1} break
-            }
-            incr index
-        }
-        if {$index < [string length $text] - 1} break
-        set text [string trim [string range $text 1 end-1]]
-    }
-    return $text
-}
-
 proc ks::lib_table {indent name slews loads values} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ([expr {[string match *_power $name] ? "energy" : "timing"}]) \{"]
@@ -174,7 +153,7 @@ proc ks::lib_cell {template table result limit} {
     foreach pin [dict get $plan outputs] {
         set capacitance [ks::max_capacitance $cell $pin [dict get $result arcs] $slews $loads $limit]
         lappend lines "        pin (\"$pin\") \{" "            direction : output;" \
-            "            function : \"[ks::bare_function [dict get $table function $pin]]\";" \
+            "            function : \"[dict get $table function $pin]\";" \
             "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" \
             "            max_capacitance : [ks::lib_number $capacitance];"
         foreach arc [dict get $result arcs] {

@@ -108,15 +108,6 @@ test domino-edge-clock-fall {CLK ramps down from an evaluated start, where the f
     list [ks::fmt $start] [dict get $pwls CLK]
 } -result {1e-10 {0 1.8 1e-10 1.8 1.1e-09 0}}
 
-test domino-pwl-touching {an edge that starts where the one before ends fails, and one 1 ps later passes} -body {
-    list [outcome {ks::pwl_edges 1.8 0 {{1e-10 1e-10 1} {2e-10 1e-10 0}}}] \
-        [ks::pwl_edges 1.8 0 {{1e-10 1e-10 1} {2.01e-10 1e-10 0}}]
-} -result {{PWL ramp of 1e-10 s at 2e-10 s: the ramp must be positive and start at or after 0 and after the edge before} {0 0 1e-10 0 2e-10 1.8 2.01e-10 1.8 3.01e-10 0}}
-
-test domino-pwl-no-ramp {an edge of no length fails} -body {
-    outcome {ks::pwl_edges 1.8 0 {{1e-10 0 1}}}
-} -result {PWL ramp of 0 s at 1e-10 s: the ramp must be positive and start at or after 0 and after the edge before}
-
 test domino-window {a domino step stays within 2 ps and a hundredth of the load's allowance, and inv_1's window is kept} -body {
     lmap {domino ramp load} {1 1.66667e-11 0.0005 1 2.5e-9 0.12 1 2.5e-9 0.01 0 1.66667e-11 0.0005} {
         lmap value [ks::window $domino 1e-10 $ramp $load] {ks::fmt $value}
@@ -346,10 +337,6 @@ test domino-lib-no-capacitance {an input without a capacitance fails} -body {
     dict unset result pins B1
     outcome {ks::lib_cell $template $table $result 0.08}
 } -result {dom_ao21_1_fast: no capacitance for pin B1}
-
-test domino-bare-function {only parentheses around the whole function are dropped} -body {
-    lmap function {{(((A1&A2)|B1)&CLK)} !A {(A)&(B)} {((A&B))}} {ks::bare_function $function}
-} -result {((A1&A2)|B1)&CLK !A (A)&(B) A&B}
 
 test domino-verilog {the Verilog model spells the function with spaces and repeats a data input's rise delay as its fall} -body {
     set library [file join [temporaryDirectory] domino.lib]
