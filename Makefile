@@ -5,7 +5,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed
+CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed xor2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
 TYPICAL := tt_025C_1v80
 PROBES := probe_vth probe_vth_lvtn9 probe_vth_lvtn3b
@@ -25,7 +25,9 @@ ASSIGN := $(BENCHES) assign/assign.tcl assign/study.tcl
 NAND2 := $(BENCHES) assign/nand2.tcl assign/study.tcl study/nand2/nand2.tcl
 SIZING := $(BENCHES) $(wildcard study/sizing/*.tcl) $(SIZED:%=cells/%.tcl)
 EXTRACTION := $(BENCHES) assign/assign.tcl $(wildcard study/extracted/*.tcl)
-DATASHEET := char/datasheet.tcl char/libread.tcl char/layout_png.py char/corners.tcl char/deck.tcl gen/table.tcl template/ks12t.tcl $(LIMITS) study/extracted/section.tcl
+XOR2_RUNS := build/study/xor2/delay/ngspice.txt build/study/xor2/leakage/ngspice.txt
+TB := tb/adder8.tcl tb/adder8_tb.v rtl/adder8.v gen/table.tcl $(wildcard verilog/*.v)
+DATASHEET := char/datasheet.tcl char/switch.tcl char/libread.tcl char/layout_png.py char/corners.tcl char/deck.tcl gen/table.tcl template/ks12t.tcl $(LIMITS) study/extracted/section.tcl
 
 # built views, each compared with its committed copy by signoff's rebuilt check
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -39,12 +41,13 @@ MIXED := $(ASSIGNED:%=build/assign/%_mixed.tcl)
 STUDIES := $(ASSIGNED:%=build/assign/vth_%.md) build/assign/nand2.md
 SIZING_PAGE := build/study/sizing.md
 MARGINS_PAGE := build/study/margins.md
-BUILT := $(BUILT_LEF) $(LIBS) $(VERILOG) $(DATASHEETS) $(PNGS) $(MIXED) $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE)
+BLOCK_PAGE := build/block/block.md
+BUILT := $(BUILT_LEF) $(LIBS) $(VERILOG) $(DATASHEETS) $(PNGS) $(MIXED) $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(BLOCK_PAGE)
 
 # source files of a rule, which a generated page names by their digest
 sources = $(sort $(filter-out build/%,$^))
 
-.PHONY: all cells char assign studies margins built views probes test unit signoff clean
+.PHONY: all cells char assign studies margins block built views probes tb xor2-topology test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -63,6 +66,10 @@ studies: $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE)
 
 margins: $(MARGINS_PAGE)
 
+tb: build/tb/adder8_block.txt
+
+xor2-topology: $(XOR2_RUNS)
+
 built: $(BUILT)
 
 # Committed views are copies of the built ones; signoff's rebuilt check compares them
@@ -70,7 +77,7 @@ views: built
 	cp $(BUILT_LEF) lef/
 	cp $(MIXED) cells/
 	mkdir -p doc/studies lib verilog doc/datasheets
-	cp $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) doc/studies/
+	cp $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(BLOCK_PAGE) doc/studies/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) $(PNGS) doc/datasheets/
@@ -81,7 +88,7 @@ CHAR_RUNS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach pass,
 ASSIGN_RUNS := $(foreach cell,$(ASSIGNED),$(foreach part,dynamic inverter cell,$(RUNS:%=build/assign/$(cell)_fast/$(part)_%/ngspice.txt)))
 SIZING_RUNS := $(foreach cell,$(SIZED),$(RUNS:%=build/study/sizing/$(cell)/%/ngspice.txt))
 EXTRACTED_RUNS := $(EXTRACTED:%=build/study/extracted/%/ngspice.txt)
-NGSPICE_RUNS := $(CHAR_RUNS) $(ASSIGN_RUNS) $(SIZING_RUNS) $(EXTRACTED_RUNS) build/assign/nand2/ngspice.txt
+NGSPICE_RUNS := $(CHAR_RUNS) $(ASSIGN_RUNS) $(SIZING_RUNS) $(EXTRACTED_RUNS) $(XOR2_RUNS) build/assign/nand2/ngspice.txt
 
 $(NGSPICE_RUNS): %/ngspice.txt: %/deck.sp
 	cd $(@D) && ngspice -b deck.sp > ngspice.part 2>&1 || { tail -n 30 ngspice.part; exit 1; }
@@ -220,13 +227,52 @@ $(MARGINS_PAGE): $(MARGIN_SIMS) study/margins/run.tcl char/corners.tcl $(GEN) $(
 		$(SPICE_CONFIG) $(LIMITS) $(CELLS:%=cells/%.tcl)
 	KS_INPUTS='$(sources)' tclsh study/margins/run.tcl page $@
 
+# The two xor2_1 forms at schematic level, whose figures doc/spec.rst quotes
+build/study/xor2/%/deck.sp: study/xor2/%.sp study/xor2/forms.sp
+	@mkdir -p $(@D)
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' $< > $@
+
+# The block netlist against the RTL adder on every input vector, under Icarus
+build/tb/adder8_block.txt: block/adder8_block.v $(TB)
+	tclsh tb/adder8.tcl $< build/tb
+
+# The routed block of the central cells
+BLOCK_NETLIST := block/adder8_block.v
+BLOCK_TOP := adder8_block
+BLOCK_CELLS := $(CELLS)
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+LAYER_MAP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map
+BLOCK_INPUTS := $(filter-out block/report.tcl,$(wildcard block/*.tcl)) $(BLOCK_NETLIST) \
+	build/lef/keeperslice_site.lef $(BLOCK_CELLS:%=build/lef/%.lef) build/lib/keeperslice__$(TYPICAL).lib
+BLOCK_ENV := KS_NETLIST=$(BLOCK_NETLIST) KS_TOP=$(BLOCK_TOP) KS_CELLS='$(BLOCK_CELLS)' \
+	KS_LEF_DIR=build/lef KS_LIBERTY=build/lib/keeperslice__$(TYPICAL).lib
+
+block: build/block/final.gds $(BLOCK_PAGE)
+
+build/block/final.def: $(BLOCK_INPUTS) $(TECH_LEF)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	$(BLOCK_ENV) KS_OUT=$(@D) openroad -no_init -exit block/flow.tcl > $(@D)/flow.part 2>&1 \
+		|| { tail -n 30 $(@D)/flow.part; exit 1; }
+	mv $(@D)/flow.part $(@D)/flow.log
+
+build/block/final.odb: build/block/final.def ;
+
+build/block/final.gds: build/block/final.def block/stream.py $(BLOCK_CELLS:%=build/gds/%.gds) $(LAYER_MAP)
+	klayout -zz -r block/stream.py -rd def=$< -rd top=$(BLOCK_TOP) -rd map=$(LAYER_MAP) -rd out=$@ \
+		-rd lefs='$(TECH_LEF) build/lef/keeperslice_site.lef $(BLOCK_CELLS:%=build/lef/%.lef)' \
+		-rd cells='$(BLOCK_CELLS:%=build/gds/%.gds)'
+
+$(BLOCK_PAGE): build/block/final.def block/report.tcl $(BLOCK_INPUTS)
+	KS_INPUTS='$(sources)' $(BLOCK_ENV) tclsh block/report.tcl $(@D) $@
+
 unit: built probes
 	tclsh tests/all.tcl
 
-signoff: cells
+signoff: cells build/block/final.gds
 	signoff run $(SPICE_CONFIG)
 
-test: unit
+test: unit build/block/final.gds
 	signoff run $(SPICE_CONFIG)
 
 clean:

@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root gen table.tcl]
-foreach part {libread corners deck} {
+foreach part {libread corners deck switch} {
     source [file join $here $part.tcl]
 }
 source [file join $root study extracted section.tcl]
@@ -11,6 +11,7 @@ source [file join $root study extracted section.tcl]
 namespace eval ks {
     variable datasheet_corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95}
     variable datasheet_typical tt_025C_1v80
+    variable kit_chunk 1048576
     variable datasheet_slews {0.03 0.2 1.0}
     variable datasheet_loads {0.0015 0.01 0.06}
     variable datasheet_units {
@@ -314,6 +315,172 @@ proc ks::leakage_rows {groups} {
     return $rows
 }
 
+# Depth-one groups of a Liberty group's body as {header body}, and the text outside them
+proc ks::liberty_top {body} {
+    set groups {}
+    set outside {}
+    set depth 0
+    set boundary 0
+    foreach brace [regexp -all -indices -inline {[{}]} $body] {
+        set position [lindex $brace 0]
+        if {[string index $body $position] eq "\{"} {
+            if {$depth == 0} {
+                set before [string range $body $boundary [expr {$position - 1}]]
+                set cut [expr {max([string last ";" $before], [string last "\}" $before])}]
+                append outside [string range $before 0 $cut]
+                set header [string range $before [expr {$cut + 1}] end]
+                set open $position
+            }
+            incr depth
+        } else {
+            incr depth -1
+            if {$depth < 0} {
+                error "a brace closes no group"
+            }
+            if {$depth == 0} {
+                lappend groups [list [string trim $header] [string range $body [expr {$open + 1}] [expr {$position - 1}]]]
+                set boundary [expr {$position + 1}]
+            }
+        }
+    }
+    if {$depth != 0} {
+        error "a group is not closed"
+    }
+    append outside [string range $body $boundary end]
+    return [list $groups $outside]
+}
+
+# Body of one cell group of a large Liberty file and the library's leakage unit. The kit's
+# files run to 13 MB, so we read in chunks and stop at the end of the cell.
+proc ks::kit_cell_text {path cell} {
+    variable kit_chunk
+    if {![file isfile $path]} {
+        error "kit Liberty $path: no such file"
+    }
+    set handle [open $path r]
+    fconfigure $handle -encoding iso8859-1
+    set unit {}
+    set text {}
+    set found 0
+    # \u007b is an open brace, written so to keep this procedure's braces balanced
+    set pattern "\\mcell\\s*\\(\\s*\"?[regsub -all {\W} $cell {\\&}]\"?\\s*\\)\\s*\\u007b"
+    while {!$found && ![eof $handle]} {
+        append text [read $handle $kit_chunk]
+        if {$unit eq ""} {
+            regexp {\mleakage_power_unit\s*:\s*"?([^";\s]+)"?\s*;} $text -> unit
+        }
+        if {[string first $cell $text] >= 0 && [regexp -indices $pattern $text match]} {
+            set text [string range $text [expr {[lindex $match 1] + 1}] end]
+            set found 1
+        } else {
+            # keep a tail so that a cell header split between two chunks is still found
+            set text [string range $text end-1000 end]
+        }
+    }
+    if {!$found} {
+        close $handle
+        error "kit Liberty $path: no cell $cell"
+    }
+    set depth 1
+    set start 0
+    set end -1
+    while {$end < 0} {
+        foreach brace [regexp -all -indices -inline -start $start {[{}]} $text] {
+            set position [lindex $brace 0]
+            incr depth [expr {[string index $text $position] eq "\{" ? 1 : -1}]
+            if {$depth == 0} {
+                set end $position
+                break
+            }
+        }
+        if {$end >= 0} break
+        if {[eof $handle]} {
+            close $handle
+            error "kit Liberty $path: cell $cell is not closed"
+        }
+        set start [string length $text]
+        append text [read $handle $kit_chunk]
+    }
+    close $handle
+    if {$unit eq ""} {
+        error "kit Liberty $path: no leakage_power_unit ahead of cell $cell"
+    }
+    return [list $unit [string range $text 0 [expr {$end - 1}]]]
+}
+
+# Leakage states {when value ...} and mean of a kit cell, in the unit of our own Liberty
+proc ks::read_kit_leakage {path cell} {
+    variable datasheet_units
+    lassign [ks::kit_cell_text $path $cell] unit body
+    set where "kit Liberty $path: cell $cell"
+    if {$unit ne [dict get $datasheet_units leakage_power_unit]} {
+        error "kit Liberty $path: leakage_power_unit is $unit, not [dict get $datasheet_units leakage_power_unit]"
+    }
+    regsub -all {/\*.*?\*/} $body {} body
+    if {[catch {ks::liberty_top $body} top]} {
+        error "$where: $top"
+    }
+    lassign $top groups outside
+    set states {}
+    foreach group $groups {
+        lassign $group header text
+        if {![regexp {^leakage_power\s*\(\s*\)$} $header]} continue
+        if {![regexp {\mwhen\s*:\s*"([^"]*)"\s*;} $text -> when]} {
+            error "$where: a leakage_power has no when"
+        }
+        if {![regexp {\mvalue\s*:\s*([^;\s]+)\s*;} $text -> value] || ![ks::is_number $value]} {
+            error "$where: the leakage_power of state $when has no numeric value"
+        }
+        lappend states $when $value
+    }
+    if {[llength $states] == 0} {
+        error "$where: no leakage states"
+    }
+    if {![regexp {\mcell_leakage_power\s*:\s*([^;\s]+)\s*;} $outside -> mean] || ![ks::is_number $mean]} {
+        error "$where: no numeric cell_leakage_power"
+    }
+    return [dict create states $states mean $mean]
+}
+
+proc ks::off_devices_text {fast} {
+    set names {}
+    dict for {device class} $fast {
+        lappend names [expr {$class eq "full" ? "$device (full supply)" : $device}]
+    }
+    return [expr {[llength $names] == 0 ? "none" : [join $names {, }]}]
+}
+
+# Kit leakage and our fast devices that are off, for each of our states and then the mean.
+# States are matched by the input states in which they hold, not by their text.
+proc ks::kit_leakage_columns {table states kit nearest} {
+    set inputs [ks::table_pins $table input]
+    set columns {}
+    foreach when $states {
+        set truth [ks::truth_list $when $inputs]
+        set matches {}
+        foreach {kit_when value} [dict get $kit states] {
+            if {[catch {ks::truth_list $kit_when $inputs} kit_truth]} {
+                error "$nearest: leakage state $kit_truth"
+            }
+            if {$kit_truth eq $truth} {
+                lappend matches $value
+            }
+        }
+        set cell [dict get $table name]
+        if {[llength $matches] == 0} {
+            error "$nearest has no leakage state that holds exactly where $when of $cell does"
+        }
+        if {[llength $matches] > 1} {
+            error "$nearest has [llength $matches] leakage states that hold exactly where $when of $cell does"
+        }
+        set solution [ks::off_state $table [ks::when_state $when $inputs]]
+        lappend columns [list [ks::significant [expr {[lindex $matches 0] * 1e3}] 3] \
+            [ks::off_devices_text [dict get $solution fast]]]
+    }
+    lappend columns [list [ks::significant [expr {[dict get $kit mean] * 1e3}] 3] {}]
+    return $columns
+}
+
 # Errors of the Liberty reader name no file, so we add it
 proc ks::from_liberty {path script} {
     if {[catch {uplevel 1 $script} result]} {
@@ -357,6 +524,17 @@ proc ks::write_datasheet {root cell out png {extraction {}}} {
             && [ks::attribute $typical dont_use] eq "true"}]
     }
     set leakage [ks::leakage_rows $groups]
+    set beside_kit [expr {[dict get $table kind] eq "static" && [dict exists $table nearest]}]
+    if {$beside_kit} {
+        set kit_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+            sky130_fd_sc_hd__$datasheet_typical.lib]
+        set nearest [dict get $table nearest]
+        set states [ks::from_liberty $typical_path {
+            lmap entry [ks::children $typical leakage_power] {ks::attribute $entry when}
+        }]
+        set columns [ks::kit_leakage_columns $table $states [ks::read_kit_leakage $kit_lib $nearest] $nearest]
+        set leakage [lmap row $leakage extra $columns {concat $row $extra}]
+    }
 
     # consistency with the table and LEF
     if {abs($area - $width * $height) > 1e-4} {
@@ -431,12 +609,16 @@ proc ks::write_datasheet {root cell out png {extraction {}}} {
 
     # leakage
     lappend lines "## Leakage" ""
-    if {[llength $leakage] > 1} {
+    set header [concat state $datasheet_corners]
+    if {$beside_kit} {
+        lappend lines "Leakage is in pW, for each input state and as the mean over the states. The $nearest column is the kit cell's own leakage at $datasheet_typical in the same input state, from the kit's Liberty. The last column names our fast devices ([join $ks::fast_models { and }]) that are off in that state, as a switch-level solution of the cell's devices finds them. A device marked full supply has VPWR on one side and VGND on the other. An unmarked one sits in a stack under another off device or has the same level on both sides, so it leaks far less." ""
+        lappend header "$nearest at $datasheet_typical" "fast devices off"
+    } elseif {[llength $leakage] > 1} {
         lappend lines "Leakage is in pW, for each input state and as the mean over the states." ""
     } else {
         lappend lines "Leakage is in pW. $cell has no input states, so only the mean is given." ""
     }
-    lappend lines {*}[ks::markdown_table [concat state $datasheet_corners] $leakage] ""
+    lappend lines {*}[ks::markdown_table $header $leakage] ""
 
     # extracted beside schematic
     if {$extraction ne ""} {

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, and DR28 from signoff's arcs check on dom_and2_1_mixed.
+The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, DR28 from signoff's arcs check on dom_and2_1_mixed, and DR29 to DR31 from the first runs of the block flow.
 
 .. list-table::
    :header-rows: 1
@@ -187,4 +187,21 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - Every leakage state is an operating point, and a domino deck starts it from X high (``.nodeset``), which is the state the cell holds after a precharge.
      - signoff's arcs check on the leakage states of every domino cell, and tests/domino.test (domino-deck-leakage, domino-hand-deck).
      - Fixed.
-
+   * - DR29
+     - tapcell without end caps puts the first tap of every other row 27.6 um in, so a core of 59 sites left three of eight rows with no tap.
+     - high
+     - The core is at least 61 sites wide, and the flow's own tap check stops on any row without a tap (specification, section Routed block).
+     - tests/block.test (the tap check on a case DEF with a bare row, and on one with a tap in every row), and every run of the flow.
+     - Fixed.
+   * - DR30
+     - The platform's met4 and met5 straps, with an offset of half a pitch, need 28.7 um of core for a strap pair, and pdngen stops with PDN-0185 on a 28.06 um core.
+     - medium
+     - Straps of the platform's width and pitch, centred in the core.
+     - Every run of the block flow, and signoff's routed check on its result.
+     - Fixed.
+   * - DR31
+     - initialize_floorplan snapped a 5.10 um bottom margin up to 8.16 um (IFP-0028), a whole row from the die origin, which cost a row of core without an error.
+     - medium
+     - Margins of one site and one row, so the core origin stays at (4.60, 4.08) on the track grid; the flow stops if the core moved.
+     - Every run of the block flow.
+     - Fixed.

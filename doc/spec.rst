@@ -130,6 +130,46 @@ dom_ao21_1 is 7 sites (3.22) wide, against 2.76 for sky130_fd_sc_hd__a21o_1. Fiv
 
 dom_and2_1 keeps that placement with MB and MA in place of MB1, MA2 and MA1 (n row Y, MNO, VGND, MFOOT, NF, MB, N1, MA, X). It is 6 sites (2.76) wide, against 2.30 for sky130_fd_sc_hd__and2_1. Four n devices with plain columns and the edge keep-out already take 2.32, so 5 sites cannot hold it.
 
+xor2_1
+------
+
+xor2_1 is a static XOR in complementary CMOS with an inverter on each input. The pull-down holds two series pairs in parallel (A with B, AN with BN), and the pull-up is A or B in series with AN or BN. In the adder, B takes the carry, so the devices gated by B or BN and the B inverter follow the fast rule below, and the rest follow the slow one. The A and AN devices in series with them stay on through a B arc, so they keep the slow Vth.
+
+We chose this form over a transmission-gate XOR (two input inverters, two transmission gates that pass B or BN, and an output inverter) on the figures below. Both are sized alike at schematic level, at tt_025C_1v80 with 5 fF on Y and B from a 0.1 ns ramp. In the transmission-gate form every device that carries B is fast, which leaves only the A inverter slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - complementary CMOS
+     - transmission gates
+   * - worst B arc
+     - 159.5 ps (B falling with A high)
+     - 115.6 ps (B falling with A low)
+   * - mean leakage over the four input states
+     - 196 pW
+     - 365 pW
+
+The transmission-gate form is 28% faster on its worst B arc and leaks 1.86 times as much. Only the last sum's XOR is on the adder's critical path, while all 16 XOR instances leak in sleep, so leakage decided. The transmission-gate form also lets B drive the gates' diffusion, so its input load depends on A.
+
+The cell is drawn in three diffusion strips per row: the A inverter, the XOR core and the B inverter. Left to right, with the net of each column:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - row
+     - columns
+   * - p
+     - VPWR, MPA, AN | VPWR, MP1, M, MP3, Y, MP4, M, MP2, VPWR | BN, MPB, VPWR
+   * - n
+     - VGND, MNA, AN | N1, MN1, Y, MN3, N2, MN4, VGND, MN2, N1 | BN, MNB, VGND
+
+The gates of the A inverter and MN1 are joined by a poly bar between the rows, with the A contact on it, and so are MN2 and the B inverter with the B contact. AN reaches MN3's gate on met1 above the p row, where its contact sits at y = 3.58, and BN reaches MN4's gate on met1 over the n row. N1 and M each join their two columns on met1. Y joins its n and p columns on li1, across MN3's gate. The pins are A, Y and B at y = 1.87, on x = 1.15, 2.07 and 3.45.
+
+xor2_1 is 10 sites (4.60) wide, against 3.22 for sky130_fd_sc_hd__xor2_1. The core's n strip ends on N1 at both ends, so neither inverter can share a column with it, and each break costs 0.85 between gates. Nine sites would need both inverters in one strip around a shared VGND column, and then their two gate contacts and the li1 columns of AN and BN do not fit between the strip's outer columns.
+
 Devices
 -------
 
@@ -339,6 +379,40 @@ The mixed variants of the domino cells come from the assigner, which follows the
    * - mixed variants
      - one per cell, the least leaky within the penalty
      - the paper keeps every variant that no other dominates as a library cell. We draw one and list every survivor in the cell's study page
+
+Routed block
+------------
+
+The central cells are placed and routed as an 8-bit ripple adder (``block/adder8_block.v``) by our OpenROAD flow in ``block/``, and signoff's routed check runs DRC and LVS on it. The netlist takes g_i from dom_and2_1_mixed, p_i from dom_ao21_1_mixed with A1 = A2 = a_i and B1 = b_i, the carry from dom_ao21_1_fast with c_i on A2, h_i and sum_i from xor2_1 with the carry on B, and cout_n from inv_1. CLK comes from a port. ``tb/adder8_tb.v`` runs all 2^17 input vectors of the netlist, with the cells' Verilog models, against ``rtl/adder8.v``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - item
+     - value
+     - reason
+   * - core origin
+     - (4.60, 4.08), a whole site and a whole row from the die corner
+     - on the 0.46 by 0.34 track grid. initialize_floorplan snaps a core corner to whole rows from the die origin (IFP-0028), so any other margin would move the core and cost a row; the flow stops if the core moved
+   * - core size
+     - cell area over 0.5, at least 8 rows and 61 sites
+     - the met4 and met5 straps need 8 rows. Without end caps, tapcell puts the first tap of every other row 27.6 in, so a row of 60 sites or fewer gets none there
+   * - tracks
+     - li1 and met2 at 0.23 + 0.46k, met1 at 0.17 + 0.34k, met3 at 0.34 + 0.68k, met4 at 0.46 + 0.92k, met5 at 1.70 + 3.40k
+     - as sky130_fd_sc_hd's platform makes them, so every pin centre of the template lies on a li1 and a met1 track
+   * - taps
+     - ``tapcell -distance 14`` with tap_1; the flow stops if a row holds none
+     - see Template
+   * - power grid
+     - met1 rails on the cell rails, met4 straps 1.60 wide at a 27.14 pitch, met5 straps 1.60 wide at a 27.20 pitch, centred in the core
+     - the platform's pitch and width. Its offset of half a pitch needs 28.7 of core for a strap pair and fails with PDN-0185 on a narrower core
+   * - filling
+     - tap_1 in every gap after placement, then ``global_connect`` again
+     - a gap left empty fails the kit's DRC on the 0.19 well overhangs (nwell.2a, nwell.1), and fillers placed after the first ``global_connect`` have their rails on no net
+   * - routing
+     - met1 to met5, one thread
+     - one thread gives the same DEF on every run, so the figures page rebuilds byte for byte
 
 Sign-off bars
 -------------

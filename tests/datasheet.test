@@ -55,4 +55,58 @@ test size-comparison {the area ratio is ours over the kit cell's} -body {
     ks::size_comparison dom_ao21_1_fast 3.22 4.08 sky130_fd_sc_hd__a21o_1 2.760 2.720
 } -result {dom_ao21_1_fast is 3.22 um wide against 2.760 um for sky130_fd_sc_hd__a21o_1, on a row 4.08 um high against 2.720 um, so it takes 1.75 times the area.}
 
+# leakage beside the kit cell
+
+set kit_lib [file join $root tests cases datasheet_kit.lib]
+set xor_table [ks::read_table [file join $root cells xor2_1.tcl] $template]
+
+test kit-states-by-value {kit states written otherwise and in another order meet ours by value} -body {
+    ks::kit_leakage_columns $xor_table {!A&!B !A&B A&!B A&B} [ks::read_kit_leakage $kit_lib kit_xor2_1] kit_xor2_1
+} -result {{1.00 {MN2, MNB (full supply), MP4 (full supply)}} {2.00 {MN4 (full supply), MP2, MPB (full supply)}} {3.00 {MN2 (full supply), MNB (full supply), MP4}} {4.00 {MN4, MP2 (full supply), MPB (full supply)}} {2.50 {}}}
+
+test kit-states-our-order {the rows follow our states, whatever the kit's order} -body {
+    lmap column [ks::kit_leakage_columns $xor_table {A&B A&!B !A&B !A&!B} \
+            [ks::read_kit_leakage $kit_lib kit_xor2_1] kit_xor2_1] {lindex $column 0}
+} -result {4.00 3.00 2.00 1.00 2.50}
+
+test kit-small-chunks {a cell header split between chunks is still found} -body {
+    set whole [ks::read_kit_leakage $kit_lib kit_xor2_three]
+    set ks::kit_chunk 7
+    set split [ks::read_kit_leakage $kit_lib kit_xor2_three]
+    list [expr {$whole eq $split}] $split
+} -cleanup {
+    set ks::kit_chunk 1048576
+} -result {1 {states {!A&!B 0.0010000000 !A&B 0.0020000000 A&!B 0.0030000000} mean 0.0020000000}}
+
+test kit-missing-cell {a cell that the kit Liberty lacks fails} -body {
+    outcome {ks::read_kit_leakage $kit_lib nokit_xor2_1}
+} -match glob -result {kit Liberty *datasheet_kit.lib: no cell nokit_xor2_1}
+
+test kit-no-states {a kit cell without leakage states fails} -body {
+    outcome {ks::read_kit_leakage $kit_lib kit_inv_quiet}
+} -match glob -result {kit Liberty *: cell kit_inv_quiet: no leakage states}
+
+test kit-unit {a kit Liberty in another leakage unit fails} -body {
+    outcome {ks::read_kit_leakage [file join $root tests cases datasheet_kit_pw.lib] kit_xor2_1}
+} -match glob -result {*leakage_power_unit is 1pW, not 1nW}
+
+test kit-no-counterpart {a state of ours that the kit cell lacks fails} -body {
+    outcome {ks::kit_leakage_columns $xor_table {!A&!B !A&B A&!B A&B} \
+        [ks::read_kit_leakage $kit_lib kit_xor2_three] kit_xor2_three}
+} -result {kit_xor2_three has no leakage state that holds exactly where A&B of xor2_1 does}
+
+test kit-two-counterparts {two kit states for one of ours fail} -body {
+    outcome {ks::kit_leakage_columns $xor_table {!A&!B !A&B A&!B A&B} \
+        [ks::read_kit_leakage $kit_lib kit_xor2_twice] kit_xor2_twice}
+} -result {kit_xor2_twice has 2 leakage states that hold exactly where A&B of xor2_1 does}
+
+test kit-xor2-1 {the kit's own xor2_1 at tt_025C_1v80} -body {
+    ks::read_kit_leakage [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+        sky130_fd_sc_hd__tt_025C_1v80.lib] sky130_fd_sc_hd__xor2_1
+} -result {states {!A&B 0.0033900000 !A&!B 0.0095263000 A&B 0.0025720000 A&!B 0.0016228000} mean 0.0042777740}
+
+test off-devices-none {a state with no fast device off reads none} -body {
+    ks::off_devices_text {}
+} -result none
+
 finish
