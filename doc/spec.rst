@@ -151,7 +151,7 @@ We chose this form over a transmission-gate XOR (two input inverters, two transm
      - 196 pW
      - 365 pW
 
-The transmission-gate form is 28% faster on its worst B arc and leaks 1.86 times as much. Only the last sum's XOR is on the adder's critical path, while all 16 XOR instances leak in sleep, so leakage decided. The transmission-gate form also lets B drive the gates' diffusion, so its input load depends on A.
+The transmission-gate form is 28% faster on its worst B arc and leaks 1.86 times as much. Only the last sum's XOR is on the adder's critical path, while all 16 XOR instances leak in sleep, so leakage decided. The transmission-gate form also lets B drive the gates' diffusion, so its input load depends on A. The figures come from ``make xor2-topology`` (the decks in ``study/xor2/``) at commit 112e44e.
 
 The cell is drawn in three diffusion strips per row: the A inverter, the XOR core and the B inverter. Left to right, with the net of each column:
 
