@@ -52,7 +52,7 @@ sources = $(sort $(filter-out build/%,$^))
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: views
+all: views block
 
 cells: $(GDS) build/lef/keeperslice_site.lef
 

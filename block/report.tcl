@@ -7,6 +7,9 @@ source [file join $root gen table.tcl]
 namespace eval block {
     variable tap_prefix TAP_
     variable filler_prefix FILLER_
+
+    # report_wire_length prints hundredths of a micron
+    variable wire_tolerance 0.005
 }
 
 proc block::is_decimal {text} {
@@ -82,7 +85,198 @@ proc block::read_def {path} {
     if {[llength $components] != $declared} {
         error "DEF $path: COMPONENTS declares $declared but lists [llength $components]"
     }
-    return [dict create rows $rows components $components]
+    return [dict create rows $rows components $components dbu $dbu nets [block::read_nets $path $text]]
+}
+
+# Routed wiring of the NETS section, per layer: the centre-line length and the
+# extensions that segment ends carry of their own, in database units
+proc block::read_nets {path text} {
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines {^NETS \d+ ;$}]
+    set last [lsearch -exact $lines "END NETS"]
+    if {$first < 0 || $last < $first} {
+        error "DEF $path: no NETS section"
+    }
+    regexp {\d+} [lindex $lines $first] declared
+
+    set lengths [dict create]
+    set ends [dict create]
+    set count 0
+    set net ""
+    for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
+        set line [string trim [lindex $lines $index]]
+        set tokens [regexp -all -inline {\S+} $line]
+        set where "DEF $path, line [expr {$index + 1}]"
+        set position 0
+        if {[lindex $tokens 0] eq "-"} {
+            if {$net ne ""} {
+                error "$where: net $net is not closed by ';' before '$line'"
+            }
+            set net [lindex $tokens 1]
+            if {$net eq ""} {
+                error "$where: cannot read '$line'"
+            }
+            incr count
+            set supply 0
+            set routed 0
+            set wiring {}
+            set position 2
+        } elseif {$net eq "" && [llength $tokens] > 0} {
+            error "$where: cannot read '$line'"
+        }
+        if {[catch {
+            while {$position < [llength $tokens]} {
+                set token [lindex $tokens $position]
+                set key [lindex $tokens $position+1]
+                if {$token eq "(" && !$routed} {
+                    set close [lsearch -exact -start $position $tokens )]
+                    if {$close - $position ni {3 5}} {
+                        error "cannot read"
+                    }
+                    set position [expr {$close + 1}]
+                } elseif {$token eq "+" && $key in {ROUTED FIXED COVER NOSHIELD}} {
+                    lassign [block::routing $tokens [expr {$position + 2}]] position layer segments extensions
+                    lappend wiring $layer $segments $extensions
+                    set routed 1
+                } elseif {$token eq "NEW" && $routed} {
+                    lassign [block::routing $tokens [expr {$position + 1}]] position layer segments extensions
+                    lappend wiring $layer $segments $extensions
+                } elseif {$token eq "+" && $key in {USE SOURCE WEIGHT}} {
+                    set value [lindex $tokens $position+2]
+                    if {![regexp {^\w+$} $value]} {
+                        error "cannot read"
+                    }
+                    if {$key eq "USE" && $value in {POWER GROUND}} {
+                        set supply 1
+                    }
+                    incr position 3
+                } elseif {$token eq ";" && $position == [llength $tokens] - 1} {
+                    # supply nets are left out, as report_wire_length leaves them out
+                    if {!$supply} {
+                        foreach {layer segments extensions} $wiring {
+                            dict set lengths $layer [expr {([dict exists $lengths $layer] ? [dict get $lengths $layer] : 0) + [tcl::mathop::+ 0 {*}$segments]}]
+                            if {[llength $extensions] > 0} {
+                                dict lappend ends $layer {*}$extensions
+                            }
+                        }
+                    }
+                    set net ""
+                    incr position
+                } else {
+                    error "cannot read"
+                }
+            }
+        } message]} {
+            if {$message eq "cannot read"} {
+                error "$where: cannot read '$line'"
+            }
+            error "$where: $message in '$line'"
+        }
+    }
+    if {$net ne ""} {
+        error "DEF $path: net $net is not closed by ';' before END NETS"
+    }
+    if {$count != $declared} {
+        error "DEF $path: NETS declares $declared but lists $count"
+    }
+    return [dict create lengths $lengths ends $ends]
+}
+
+# ( x y [extension] ), where * repeats the coordinate of the point before
+proc block::point {tokens position previous} {
+    set close [lsearch -exact -start $position $tokens )]
+    set inside [lrange $tokens $position+1 $close-1]
+    if {[lindex $tokens $position] ne "(" || [llength $inside] ni {2 3}} {
+        error "cannot read"
+    }
+    lassign $inside x y extension
+    set point {}
+    foreach value [list $x $y] before $previous {
+        if {$value eq "*" && $before ne ""} {
+            set value $before
+        } elseif {![regexp {^-?\d+$} $value]} {
+            error "cannot read"
+        }
+        lappend point $value
+    }
+    if {$extension ne "" && ![regexp {^\d+$} $extension]} {
+        error "cannot read"
+    }
+    return [list [expr {$close + 1}] $point $extension]
+}
+
+# LAYER [TAPER | TAPERRULE rule] [STYLE n] and its points, vias and patches,
+# as the next position, the layer, the segment lengths and the extensions of
+# segment ends
+proc block::routing {tokens position} {
+    set layer [lindex $tokens $position]
+    if {![regexp {^[A-Za-z]\w*$} $layer] || $layer eq "NEW"} {
+        error "cannot read"
+    }
+    incr position
+    while {[lindex $tokens $position] in {TAPER TAPERRULE STYLE}} {
+        incr position [expr {[lindex $tokens $position] eq "TAPER" ? 1 : 2}]
+    }
+    lassign [block::point $tokens $position {}] position last extension
+    set segments {}
+    set extensions {}
+    set via ""
+    while {$position < [llength $tokens]} {
+        set token [lindex $tokens $position]
+        if {$token in {; NEW +}} {
+            break
+        }
+        if {$token eq "MASK"} {
+            if {![regexp {^\d+$} [lindex $tokens $position+1]]} {
+                error "cannot read"
+            }
+            incr position 2
+        } elseif {$token eq "("} {
+            # a via moves the path to its other layer, which the DEF does not name here
+            if {$via ne ""} {
+                error "a point after the via $via"
+            }
+            lassign [block::point $tokens $position $last] position point next
+            lassign $last x0 y0
+            lassign $point x1 y1
+            if {$x0 != $x1 && $y0 != $y1} {
+                error "a diagonal segment"
+            }
+            lappend segments [expr {abs($x1 - $x0) + abs($y1 - $y0)}]
+            foreach value [list $extension $next] {
+                if {$value ne ""} {
+                    lappend extensions $value
+                }
+            }
+            set last $point
+            set extension $next
+        } elseif {$token eq "VIRTUAL"} {
+            lassign [block::point $tokens [expr {$position + 1}] $last] position last extension
+            if {$extension ne ""} {
+                error "cannot read"
+            }
+        } elseif {$token eq "RECT"} {
+            set box [lrange $tokens $position+1 $position+6]
+            if {[lindex $box 0] ne "(" || [lindex $box 5] ne ")"} {
+                error "cannot read"
+            }
+            foreach value [lrange $box 1 4] {
+                if {![regexp {^-?\d+$} $value]} {
+                    error "cannot read"
+                }
+            }
+            incr position 7
+        } elseif {[regexp {^[A-Za-z_][\w.\[\]/-]*$} $token]} {
+            set via $token
+            incr position
+            if {[lindex $tokens $position] in {N S E W FN FS FE FW}} {
+                incr position
+            }
+        } else {
+            error "cannot read"
+        }
+    }
+    return [list $position $layer $segments $extensions]
 }
 
 # OpenROAD's reports
@@ -149,9 +343,76 @@ proc block::read_violations {route_path drc_path} {
     return $count
 }
 
+# Routing layer WIDTH in the technology LEF, as a dict of layer to microns
+proc block::layer_widths {path} {
+    set widths [dict create]
+    set layer ""
+    set routing 0
+    foreach line [split [ks::read_text $path "technology LEF"] \n] {
+        set line [string trim $line]
+        if {[regexp {^LAYER (\S+)$} $line -> name]} {
+            set layer $name
+            set routing 0
+        } elseif {$layer eq ""} {
+            continue
+        } elseif {$line eq "END $layer"} {
+            set layer ""
+        } elseif {[regexp {^TYPE ROUTING ;} $line]} {
+            set routing 1
+        } elseif {$routing && ![dict exists $widths $layer] && [regexp {^WIDTH (\S+) ;} $line -> width]} {
+            dict set widths $layer [block::number $width "technology LEF $path WIDTH of $layer"]
+        }
+    }
+    return $widths
+}
+
+# report_wire_length against the DEF's routed segments, layer by layer; returns
+# the extensions that segment ends carry of their own
+proc block::compare_wires {wires nets dbu widths} {
+    variable wire_tolerance
+
+    # report_wire_length counts a wire as its rectangle less one width, so an end with its own extension e comes w/2 - e short
+    set summed [dict create]
+    dict for {layer length} [dict get $nets lengths] {
+        set short 0.0
+        if {[dict exists $nets ends $layer]} {
+            if {![dict exists $widths $layer]} {
+                error "DEF wires on $layer end with extensions of their own, but the technology LEF gives $layer no WIDTH"
+            }
+            set half [expr {[dict get $widths $layer] * $dbu / 2.0}]
+            foreach extension [dict get $nets ends $layer] {
+                set short [expr {$short + $half - $extension}]
+            }
+        }
+        dict set summed $layer [expr {($length - $short) / $dbu}]
+    }
+
+    set reported [dict create]
+    foreach row $wires {
+        dict set reported {*}$row
+    }
+    foreach layer [lsort -dictionary -unique [concat [dict keys $reported] [dict keys $summed]]] {
+        set from_def [expr {[dict exists $summed $layer] ? [dict get $summed $layer] : 0.0}]
+        if {![dict exists $reported $layer]} {
+            if {$from_def != 0} {
+                error "wire length on $layer is [format %.2f $from_def] um from the DEF's routed segments, but report_wire_length gives no $layer"
+            }
+            continue
+        }
+        set from_report [dict get $reported $layer]
+        if {![dict exists $summed $layer] && $from_report != 0} {
+            error "wire length on $layer is $from_report um in report_wire_length, but the DEF has no routed segment on $layer"
+        }
+        if {abs($from_def - $from_report) > $wire_tolerance + 1e-9} {
+            error "wire length on $layer is $from_report um in report_wire_length but [format %.2f $from_def] um from the DEF's routed segments"
+        }
+    }
+    return [concat {*}[dict values [dict get $nets ends]]]
+}
+
 # Figures
 
-proc block::collect {reports netlist cells lef_dir} {
+proc block::collect {reports netlist cells lef_dir tech_lef} {
     variable tap_prefix
     variable filler_prefix
 
@@ -161,6 +422,7 @@ proc block::collect {reports netlist cells lef_dir} {
     set wires [block::read_wire_length [file join $reports wire_length.rpt]]
     set violations [block::read_violations [file join $reports route.rpt] [file join $reports drt.rpt]]
     set netlist_counts [block::read_netlist $netlist]
+    set extensions [block::compare_wires $wires [dict get $def nets] [dict get $def dbu] [block::layer_widths $tech_lef]]
 
     # core from the rows
     lassign [block::lef_size [file join $lef_dir keeperslice_site.lef] SITE ks12t] site_width row_height
@@ -234,7 +496,7 @@ proc block::collect {reports netlist cells lef_dir} {
     return [dict create width $width height $height rows [llength $rows] sites $sites \
         core_area $core_area sizes $sizes counts $counts areas $areas \
         reported_before [dict get $placed area] reported_after [dict get $final area] \
-        wires $wires violations $violations]
+        wires $wires extensions $extensions violations $violations]
 }
 
 proc block::table {header rows} {
@@ -246,6 +508,8 @@ proc block::table {header rows} {
 }
 
 proc block::markdown {data top note} {
+    variable wire_tolerance
+
     set counts [dict get $data counts]
     set areas [dict get $data areas]
     set core_area [dict get $data core_area]
@@ -300,7 +564,17 @@ proc block::markdown {data top note} {
         set total [expr {$total + $length}]
     }
     lappend rows [list total [format %.2f $total]]
-    lappend lines {*}[block::table {layer "wire length (um)"} $rows]
+    lappend lines {*}[block::table {layer "wire length (um)"} $rows] ""
+    set extensions [dict get $data extensions]
+    set agree "The same lengths were also summed from the routed segments in the DEF, and they agree with report_wire_length within $wire_tolerance um on every layer"
+    if {[llength $extensions] == 0} {
+        append agree "."
+    } elseif {[lsort -unique $extensions] eq "0"} {
+        append agree " once half a wire width is taken off at each of the [llength $extensions] segment ends that the DEF writes with no extension, because report_wire_length counts a wire as its drawn rectangle less one width."
+    } else {
+        append agree " once each of the [llength $extensions] segment ends that the DEF writes with an extension of its own is cut back from half a wire width to that extension, because report_wire_length counts a wire as its drawn rectangle less one width."
+    }
+    lappend lines $agree
     return [join $lines \n]
 }
 
@@ -312,8 +586,15 @@ proc block::page {reports out} {
         }
     }
     set lef_dir [expr {[info exists ::env(KS_LEF_DIR)] ? $::env(KS_LEF_DIR) : [file join $root lef]}]
+    if {[info exists ::env(KS_TECH_LEF)] && [string trim $::env(KS_TECH_LEF)] ne ""} {
+        set tech_lef $::env(KS_TECH_LEF)
+    } elseif {[info exists ::env(PDK_ROOT)]} {
+        set tech_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+    } else {
+        error "PDK_ROOT is not set"
+    }
     set note [ks::run_note $root build/block/block.md]
-    set data [block::collect $reports $::env(KS_NETLIST) $::env(KS_CELLS) $lef_dir]
+    set data [block::collect $reports $::env(KS_NETLIST) $::env(KS_CELLS) $lef_dir $tech_lef]
     ks::write_text $out [block::markdown $data $::env(KS_TOP) $note]
 }
 

@@ -79,6 +79,7 @@ proc page {folder out} {
     set ::env(KS_NETLIST) [file join $folder netlist.v]
     set ::env(KS_TOP) block_case
     set ::env(KS_CELLS) $::cells
+    set ::env(KS_TECH_LEF) $::tech_lef
     block::page $folder $out
     return [ks::read_text $out page]
 }
@@ -198,6 +199,64 @@ test block-page-truncated-wire {a wire table cut short fails the page} -body {
     set text [case_text wire_length.rpt]
     page_error [page_case wire_length.rpt [string range $text 0 [string first met2 $text]-1]]
 } -result "wire length report [file join $work page wire_length.rpt]: no table of wire length by layer"
+
+# the wire lengths summed again from the DEF
+
+test block-page-wires-agree {the page says the DEF's segments agree with the report, and within what} -body {
+    set text [page [page_case] [file join $work page.md]]
+    lsearch -inline -glob [split $text \n] "The same lengths*"
+} -result {The same lengths were also summed from the routed segments in the DEF, and they agree with report_wire_length within 0.005 um on every layer once half a wire width is taken off at each of the 2 segment ends that the DEF writes with no extension, because report_wire_length counts a wire as its drawn rectangle less one width.}
+
+test block-page-wires-doubled {a DEF with twice the wire on one layer fails the page} -body {
+    regsub -all -line {^(\s+)(?:\+ ROUTED|NEW) (met1 \( \S+ \S+ \) \( .*)$} [case_text final.def] "&\n\\1NEW \\2" doubled
+    page_error [page_case final.def $doubled]
+} -result {wire length on met1 is 10.12 um in report_wire_length but 20.24 um from the DEF's routed segments}
+
+test block-page-wires-swapped {a DEF with two layers swapped fails the page} -body {
+    page_error [page_case final.def [string map {"met1 (" "met2 (" "met2 (" "met1 ("} [case_text final.def]]]
+} -result {wire length on met1 is 10.12 um in report_wire_length but 15.18 um from the DEF's routed segments}
+
+test block-page-wires-not-reported {a layer routed in the DEF but missing from the report fails the page} -body {
+    set text [case_text wire_length.rpt]
+    regsub -line {^met2 .*\n} $text "" text
+    page_error [page_case wire_length.rpt $text]
+} -result {wire length on met2 is 15.18 um from the DEF's routed segments, but report_wire_length gives no met2}
+
+test block-page-wires-not-routed {a layer in the report with no segment in the DEF fails the page} -body {
+    page_error [page_case wire_length.rpt [string map {"met2       15.18um    60%\n" "met2       15.18um    60%\nmet3        1.00um     3%\n"} [case_text wire_length.rpt]]]
+} -result {wire length on met3 is 1.00 um in report_wire_length, but the DEF has no routed segment on met3}
+
+test block-page-nets-garbled {an unreadable line in the DEF's NETS section fails the page and names the line} -body {
+    page_error [page_case final.def [string map {"( 7590 * )" "( 7590 )"} [case_text final.def]]]
+} -result "DEF [file join $work page final.def], line 44: cannot read '+ ROUTED met1 ( 5750 5950 ) ( 7590 )'"
+
+test block-page-nets-missing {a DEF without a NETS section fails the page} -body {
+    set text [case_text final.def]
+    page_error [page_case final.def [string range $text 0 [string first "NETS 5 ;" $text]-1]END\ DESIGN\n]
+} -result "DEF [file join $work page final.def]: no NETS section"
+
+test block-page-nets-forms {masks, virtual points, patches, tapers and vias add no length, and supply nets are left out} -body {
+    set text "NETS 2 ;\n    - x ( u a ) ( u b ) + USE SIGNAL\n"
+    append text "      + ROUTED met1 TAPER ( 0 0 ) MASK 1 ( 100 * 20 ) VIRTUAL ( 300 0 ) ( 300 50 ) via1 FS\n"
+    append text "      NEW met2 STYLE 1 ( 0 0 ) MASK 2 RECT ( 0 0 10 10 ) ;\n"
+    append text "    - VSS ( u g ) + USE GROUND\n      + ROUTED met1 ( 0 0 ) ( 900 * ) ;\nEND NETS\n"
+    block::read_nets case.def $text
+} -result {lengths {met1 150 met2 0} ends {met1 20}}
+
+test block-page-nets-via-point {a point after a via on the same line fails, because the via changes the layer} -body {
+    set text "NETS 1 ;\n    - x ( u a ) ( u b ) + USE SIGNAL\n      + ROUTED met1 ( 0 0 ) M1M2_PR ( 0 100 ) ;\nEND NETS\n"
+    outcome {block::read_nets case.def $text}
+} -result {DEF case.def, line 3: a point after the via M1M2_PR in '+ ROUTED met1 ( 0 0 ) M1M2_PR ( 0 100 ) ;'}
+
+test block-page-no-tech-lef {a missing technology LEF fails the page} -body {
+    set folder [page_case]
+    set ::env(KS_INPUTS) [file join tests cases block_page final.def]
+    set ::env(KS_NETLIST) [file join $folder netlist.v]
+    set ::env(KS_TOP) block_case
+    set ::env(KS_CELLS) $cells
+    set ::env(KS_TECH_LEF) [file join $work missing.tlef]
+    outcome {block::page $folder [file join $work page.md]}
+} -result "technology LEF [file join $work missing.tlef]: no such file"
 
 test block-page-garbled-route {a route report without a count fails the page} -body {
     page_error [page_case route.rpt "detailed-route violations: none\n"]

@@ -23,4 +23,26 @@ COMPONENTS 15 ;
     - FILLER_1_4 tap_1 + SOURCE DIST + PLACED ( 10120 8160 ) FS ;
     - FILLER_1_5 tap_1 + SOURCE DIST + PLACED ( 10580 8160 ) FS ;
 END COMPONENTS
+NETS 5 ;
+    - A ( PIN A ) ( u_inv A ) ( u_and B ) ( u_ao A2 ) + USE SIGNAL
+      + ROUTED met2 ( 5290 0 0 ) ( * 6970 )
+      NEW met1 ( 5290 6970 ) ( 7130 * )
+      NEW met1 ( 5290 6970 ) M1M2_PR
+      NEW li1 ( 7130 6970 ) L1M1_PR_MR
+      NEW met2 ( 5290 0 ) RECT ( -70 0 70 300 )  ;
+    - CLK ( PIN CLK ) ( u_and CLK ) ( u_ao CLK ) + USE SIGNAL
+      + ROUTED met1 ( 6210 10370 ) ( 12650 * )
+      NEW met2 ( 12650 10370 ) ( * 16320 0 )
+      NEW met1 ( 12650 10370 ) M1M2_PR
+      NEW li1 ( 6210 10370 ) L1M1_PR_MR ;
+    - Y ( PIN Y ) ( u_and Y ) ( u_ao B1 ) + USE SIGNAL
+      + ROUTED met2 ( 8510 5610 ) ( * 8010 )
+      NEW met1 ( 8510 5610 ) M1M2_PR
+      NEW met1 ( 8510 8010 ) M1M2_PR ;
+    - Z ( PIN Z ) ( u_ao Y ) + USE SIGNAL ;
+    - n ( u_inv Y ) ( u_and A ) ( u_ao A1 ) + USE SIGNAL
+      + ROUTED met1 ( 5750 5950 ) ( 7590 * )
+      NEW li1 ( 5750 5950 ) L1M1_PR_MR
+      NEW li1 ( 7590 5950 ) L1M1_PR_MR ;
+END NETS
 END DESIGN
