@@ -72,15 +72,19 @@ xor2-topology: $(XOR2_RUNS)
 
 built: $(BUILT)
 
-# Committed views are copies of the built ones; signoff's rebuilt check compares them
+# Committed views are copies of the built ones; signoff's rebuilt check compares them.
+# A file is copied only when it changed, because the mixed tables are also sources of
+# their cells, and a fresh time stamp on them would rebuild every view on the next make.
+copy_changed = for file in $(1); do cmp -s $$file $(2)/$$(basename $$file) || cp $$file $(2)/ || exit 1; done
+
 views: built
-	cp $(BUILT_LEF) lef/
-	cp $(MIXED) cells/
 	mkdir -p doc/studies lib verilog doc/datasheets
-	cp $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(BLOCK_PAGE) doc/studies/
-	cp $(LIBS) lib/
-	cp $(VERILOG) verilog/
-	cp $(DATASHEETS) $(PNGS) doc/datasheets/
+	$(call copy_changed,$(BUILT_LEF),lef)
+	$(call copy_changed,$(MIXED),cells)
+	$(call copy_changed,$(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(BLOCK_PAGE),doc/studies)
+	$(call copy_changed,$(LIBS),lib)
+	$(call copy_changed,$(VERILOG),verilog)
+	$(call copy_changed,$(DATASHEETS) $(PNGS),doc/datasheets)
 
 # One ngspice process per target, in the folder of its deck, so make -jN runs at most N.
 # The list is explicit because a pattern rule may appear only once in a chain.

@@ -107,8 +107,8 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - The first block with its gaps left empty fails the kit's DRC 27 times (nwell.2a between the 0.19 um well overhangs, nwell.1 across flipped rows). Fillers placed after ``global_connect`` leave 1,422 supply pins unconnected, and a 5-row core fails PDN-0185.
      - high
      - tap_1 fills every gap of the first block, ``global_connect`` runs after filling, the core has at least 8 rows and its origin lies on the 0.46 by 0.34 um grid.
-     - signoff's routed check.
-     - Open. It waits for the block flow.
+     - signoff's routed check on the block, the fault block_gaps_unfilled (the flow without filling, which the routed check fails on nwell.2a, nwell.1 and nwell.4), and the flow's own check that every supply pin is on a net.
+     - Fixed in the block flow (specification, section Routed block).
    * - DR16
      - No output pin had max_capacitance. inv_1's tables end at 0.12 pF, where its rise transition is 1.27 ns, and OpenSTA and repair_design extrapolated past them without a word.
      - medium
