@@ -113,10 +113,13 @@ define magic_build
 	cp build/work/$*/$*.gds $(2)/$*.gds
 endef
 
+# The LEF is written before the GDS is copied, so it is touched after the move. Older
+# than its GDS, it would be remade on every make, and so would all that reads it.
 build/gds/%.gds: cells/%.tcl $(GEN)
 	@mkdir -p build/lef
 	$(call magic_build,cells/$*.tcl,build/gds)
 	mv build/gds/$*.lef build/lef/$*.lef
+	touch build/lef/$*.lef
 
 build/lef/%.lef: build/gds/%.gds ;
 
