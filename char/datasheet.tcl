@@ -11,7 +11,6 @@ source [file join $root study extracted section.tcl]
 namespace eval ks {
     variable datasheet_corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95}
     variable datasheet_typical tt_025C_1v80
-    variable kit_chunk 1048576
     variable datasheet_slews {0.03 0.2 1.0}
     variable datasheet_loads {0.0015 0.01 0.06}
     variable datasheet_units {
@@ -350,62 +349,29 @@ proc ks::liberty_top {body} {
     return [list $groups $outside]
 }
 
-# Body of one cell group of a large Liberty file and the library's leakage unit. The kit's
-# files run to 13 MB, so we read in chunks and stop at the end of the cell.
+# Body of one cell group of the kit's Liberty and the library's leakage unit
 proc ks::kit_cell_text {path cell} {
-    variable kit_chunk
-    if {![file isfile $path]} {
-        error "kit Liberty $path: no such file"
-    }
-    set handle [open $path r]
-    fconfigure $handle -encoding iso8859-1
-    set unit {}
-    set text {}
-    set found 0
+    set text [ks::read_text $path "kit Liberty"]
     # \u007b is an open brace, written so to keep this procedure's braces balanced
     set pattern "\\mcell\\s*\\(\\s*\"?[regsub -all {\W} $cell {\\&}]\"?\\s*\\)\\s*\\u007b"
-    while {!$found && ![eof $handle]} {
-        append text [read $handle $kit_chunk]
-        if {$unit eq ""} {
-            regexp {\mleakage_power_unit\s*:\s*"?([^";\s]+)"?\s*;} $text -> unit
-        }
-        if {[string first $cell $text] >= 0 && [regexp -indices $pattern $text match]} {
-            set text [string range $text [expr {[lindex $match 1] + 1}] end]
-            set found 1
-        } else {
-            # keep a tail so that a cell header split between two chunks is still found
-            set text [string range $text end-1000 end]
-        }
-    }
-    if {!$found} {
-        close $handle
+    if {![regexp -indices $pattern $text match]} {
         error "kit Liberty $path: no cell $cell"
     }
-    set depth 1
-    set start 0
-    set end -1
-    while {$end < 0} {
-        foreach brace [regexp -all -indices -inline -start $start {[{}]} $text] {
-            set position [lindex $brace 0]
-            incr depth [expr {[string index $text $position] eq "\{" ? 1 : -1}]
-            if {$depth == 0} {
-                set end $position
-                break
-            }
-        }
-        if {$end >= 0} break
-        if {[eof $handle]} {
-            close $handle
-            error "kit Liberty $path: cell $cell is not closed"
-        }
-        set start [string length $text]
-        append text [read $handle $kit_chunk]
-    }
-    close $handle
-    if {$unit eq ""} {
+    set open [lindex $match 1]
+    if {![regexp {\mleakage_power_unit\s*:\s*"?([^";\s]+)"?\s*;} [string range $text 0 $open] -> unit]} {
         error "kit Liberty $path: no leakage_power_unit ahead of cell $cell"
     }
-    return [list $unit [string range $text 0 [expr {$end - 1}]]]
+    set depth 0
+    set position $open
+    while {[regexp -indices -start $position {[{}]} $text brace]} {
+        set position [lindex $brace 0]
+        incr depth [expr {[string index $text $position] eq "\{" ? 1 : -1}]
+        if {$depth == 0} {
+            return [list $unit [string range $text [expr {$open + 1}] [expr {$position - 1}]]]
+        }
+        incr position
+    }
+    error "kit Liberty $path: cell $cell is not closed"
 }
 
 # Leakage states {when value ...} and mean of a kit cell, in the unit of our own Liberty
@@ -453,7 +419,7 @@ proc ks::off_devices_text {fast} {
 # Kit leakage and our fast devices that are off, for each of our states and then the mean.
 # States are matched by the input states in which they hold, not by their text.
 proc ks::kit_leakage_columns {table states kit nearest} {
-    set inputs [ks::table_pins $table input]
+    set inputs [lindex [ks::cell_pins $table] 0]
     set columns {}
     foreach when $states {
         set truth [ks::truth_list $when $inputs]

@@ -1,77 +1,18 @@
 # Switch-level states of a static cell, and the fast devices that are off in each
 
+source [file join [file dirname [file normalize [info script]]] plan.tcl]
+
 namespace eval ks {
     variable fast_models {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8}
-}
-
-# Value (0 or 1) of a Liberty function or when-string, such as !A&B or (A&!B) | (!A&B)
-proc ks::logic_value {expression values} {
-    set text {}
-    set previous operator
-    foreach token [regexp -all -inline {\w+|\S} $expression] {
-        switch -regexp -- $token {
-            {^[01]$} { set kind operand; set part $token }
-            {^\w+$} {
-                if {![dict exists $values $token]} {
-                    error "'$expression' names $token, which has no value"
-                }
-                set kind operand
-                set part [dict get $values $token]
-            }
-            {^!$} { set kind not; set part ! }
-            {^[&*]$} { set kind operator; set part && }
-            {^[|+]$} { set kind operator; set part || }
-            {^\^$} { set kind operator; set part ^ }
-            {^\($} { set kind open; set part ( }
-            {^\)$} { set kind close; set part ) }
-            default { error "'$expression' has '$token', which we cannot read" }
-        }
-        # Liberty takes a space between two terms as an AND
-        if {$previous in {operand close} && $kind in {operand open not}} {
-            append text " && "
-        }
-        append text " $part"
-        set previous $kind
-    }
-    if {$text eq "" || [catch {expr $text} result]} {
-        error "'$expression' is not a logic expression"
-    }
-    return [expr {$result ? 1 : 0}]
-}
-
-proc ks::table_pins {table direction} {
-    set pins {}
-    dict for {pin found} [dict get $table directions] {
-        if {$found eq $direction} {
-            lappend pins $pin
-        }
-    }
-    return $pins
-}
-
-# Every input state, A B counting 00, 01, 10, 11
-proc ks::input_states {inputs} {
-    set states {}
-    set count [llength $inputs]
-    for {set number 0} {$number < (1 << $count)} {incr number} {
-        set state {}
-        set position [expr {$count - 1}]
-        foreach pin $inputs {
-            dict set state $pin [expr {($number >> $position) & 1}]
-            incr position -1
-        }
-        lappend states $state
-    }
-    return $states
 }
 
 proc ks::state_text {state} {
     return [join [lmap {pin value} $state {string cat $pin = $value}] { }]
 }
 
-# Truth of an expression over every input state, in input_states order
+# Truth of an expression over every input state, in the order of ks::vectors
 proc ks::truth_list {expression inputs} {
-    return [lmap state [ks::input_states $inputs] {ks::logic_value $expression $state}]
+    return [lmap state [ks::vectors $inputs] {ks::evaluate $expression $state}]
 }
 
 # The single input state in which a when-string holds
@@ -80,7 +21,7 @@ proc ks::when_state {when inputs} {
     if {[llength $found] != 1} {
         error "when '$when' holds in [llength $found] states of $inputs, not in exactly one"
     }
-    return [lindex [ks::input_states $inputs] [lindex $found 0]]
+    return [lindex [ks::vectors $inputs] [lindex $found 0]]
 }
 
 # Net values of one input state, found by flooding each rail through the devices that are on
@@ -88,7 +29,7 @@ proc ks::solve_switches {table state} {
     variable devices
     variable fast_models
     set cell [dict get $table name]
-    set inputs [ks::table_pins $table input]
+    lassign [ks::cell_pins $table] inputs outputs
     set where "$cell in state [ks::state_text $state]"
 
     # state and devices
@@ -177,7 +118,7 @@ proc ks::solve_switches {table state} {
     set floating {}
     foreach net $nets {
         if {[dict exists $values $net]} continue
-        if {$net in $gate_nets || $net in [ks::table_pins $table output]} {
+        if {$net in $gate_nets || $net in $outputs} {
             lappend missing $net
         } else {
             lappend floating $net
@@ -217,7 +158,7 @@ proc ks::off_state {table state} {
         if {![dict exists $solution values $pin]} {
             error "$cell: function pin $pin is no net of its devices"
         }
-        set wanted [ks::logic_value $function $state]
+        set wanted [ks::evaluate $function $state]
         set found [dict get $solution values $pin]
         if {$found != $wanted} {
             error "$cell in state [ks::state_text $state]: the devices give $pin = $found, but $pin = $function gives $wanted"
@@ -229,7 +170,7 @@ proc ks::off_state {table state} {
 # Every input state of a static cell with its solution
 proc ks::off_states {table} {
     set result {}
-    foreach state [ks::input_states [ks::table_pins $table input]] {
+    foreach state [ks::vectors [lindex [ks::cell_pins $table] 0]] {
         lappend result $state [ks::off_state $table $state]
     }
     return $result

@@ -5,7 +5,7 @@ set work [file join $root build test block_work]
 file delete -force $work
 file mkdir $work
 set cells {inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed}
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set pdk $env(PDK_ROOT)
 set tech_lef [file join $pdk sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
 set page_case [file join $cases block_page]
 

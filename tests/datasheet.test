@@ -69,15 +69,6 @@ test kit-states-our-order {the rows follow our states, whatever the kit's order}
             [ks::read_kit_leakage $kit_lib kit_xor2_1] kit_xor2_1] {lindex $column 0}
 } -result {4.00 3.00 2.00 1.00 2.50}
 
-test kit-small-chunks {a cell header split between chunks is still found} -body {
-    set whole [ks::read_kit_leakage $kit_lib kit_xor2_three]
-    set ks::kit_chunk 7
-    set split [ks::read_kit_leakage $kit_lib kit_xor2_three]
-    list [expr {$whole eq $split}] $split
-} -cleanup {
-    set ks::kit_chunk 1048576
-} -result {1 {states {!A&!B 0.0010000000 !A&B 0.0020000000 A&!B 0.0030000000} mean 0.0020000000}}
-
 test kit-missing-cell {a cell that the kit Liberty lacks fails} -body {
     outcome {ks::read_kit_leakage $kit_lib nokit_xor2_1}
 } -match glob -result {kit Liberty *datasheet_kit.lib: no cell nokit_xor2_1}

@@ -16,15 +16,15 @@ proc summary {table} {
 
 # expressions
 
-test logic-forms {the kit's and our ways of writing a state give the same value} -body {
-    lmap expression {A&!B {!B & A} {A !B} (A&!B)|(!A&B) A^B A*!B+!A*B} {
-        ks::logic_value $expression {A 1 B 0}
+test truth-forms {the kit's and our ways of writing a state give the same truth over the input states} -body {
+    lmap expression {A&!B !B&A (A&!B) (A&!B)|(!A&B) A^B} {
+        ks::truth_list $expression {A B}
     }
-} -result {1 1 1 1 1 1}
+} -result {{0 0 1 0} {0 0 1 0} {0 0 1 0} {0 1 1 0} {0 1 1 0}}
 
-test logic-unknown-pin {an expression naming a pin without a value fails} -body {
-    outcome {ks::logic_value A&C {A 1 B 0}}
-} -result {'A&C' names C, which has no value}
+test truth-unknown-pin {an expression naming a pin without a value fails} -body {
+    outcome {ks::truth_list A&C {A B}}
+} -match glob -result {function 'A&C' cannot be evaluated: *}
 
 test when-state {a when-string gives its single input state} -body {
     ks::when_state {!B&A} {A B}

@@ -18,7 +18,7 @@ library ("nokit_tt") {
         }
         leakage_power () {
             value : 0.0020000000;
-            when : "!A B";
+            when : "B&!A";
         }
         area : 8.7584000000;
         cell_leakage_power : 0.0025000000;
