@@ -577,7 +577,7 @@ proc ks::write_datasheet {root cell out png {extraction {}}} {
     lappend lines "## Leakage" ""
     set header [concat state $datasheet_corners]
     if {$beside_kit} {
-        lappend lines "Leakage is in pW, for each input state and as the mean over the states. The $nearest column is the kit cell's own leakage at $datasheet_typical in the same input state, from the kit's Liberty. The last column names our fast devices ([join $ks::fast_models { and }]) that are off in that state, as a switch-level solution of the cell's devices finds them. A device marked full supply has VPWR on one side and VGND on the other. An unmarked one sits in a stack under another off device or has the same level on both sides, so it leaks far less." ""
+        lappend lines "Leakage is in pW, for each input state and as the mean over the states. The $nearest column is the kit cell's own leakage at $datasheet_typical in the same input state, from the kit's Liberty. The two are not measured alike, because ours come from ngspice on the extracted cell and the kit's from its own Liberty. The last column names our fast devices ([join $ks::fast_models { and }]) that are off in that state, as a switch-level solution of the cell's devices finds them. A device marked full supply has VPWR on one side and VGND on the other. An unmarked one sits in a stack under another off device or has the same level on both sides, so it leaks far less." ""
         lappend header "$nearest at $datasheet_typical" "fast devices off"
     } elseif {[llength $leakage] > 1} {
         lappend lines "Leakage is in pW, for each input state and as the mean over the states." ""
