@@ -16,6 +16,14 @@ namespace eval ks {
         pin_x0 pin_dx pin_y0 pin_dy pin_y_min pin_y_max pin_size
         edge_diff edge_poly edge_li1 w_min sd_length vth_gap_lvt vth_gap_hvt vth_gap_lvt_hvt tap_distance
     }
+    # Edge keep-out of each wire layer. The template sets none for the contacts and
+    # metals, so those only have to stay inside the outline.
+    variable edge_keys {li1 edge_li1 poly edge_poly mcon {} met1 {} via1 {} met2 {}}
+    # Poly and li1 half sizes of a gate contact, as ks::gate_contact draws them
+    variable contact_halves {
+        wide {poly {0.165 0.135} li1 {0.165 0.085}}
+        tall {poly {0.135 0.165} li1 {0.085 0.165}}
+    }
 }
 
 # Whole text of a file, or an error naming what it was meant to be
@@ -223,6 +231,7 @@ proc ks::read_table {path template} {
     if {[dict get $table kind] eq "domino"} {
         ks::check_parts $path $table
     }
+    ks::check_edges $path $template $table
     dict for {pin position} [dict get $table pins] {
         if {$pin ni [dict get $table ports]} {
             error "cell table $path: pin $pin is not a port"
@@ -231,6 +240,104 @@ proc ks::read_table {path template} {
         ks::check_pin_access $pin $position [dict get $table wires]
     }
     return $table
+}
+
+# Wires, gate contacts and pins as {item layer x1 y1 x2 y2}, each at the extent the
+# generator draws. The poly bar that feeds a contact runs back to its gate, which lies
+# inside the device, so we take only the contact's poly and li1 pads.
+proc ks::table_shapes {path template table} {
+    variable edge_keys
+    variable contact_halves
+    set shapes {}
+
+    # wires
+    dict for {net wires} [dict get $table wires] {
+        if {[catch {llength $wires}]} {
+            error "cell table $path: wires of $net are not a list"
+        }
+        foreach wire $wires {
+            if {[catch {llength $wire} count] || $count != 5} {
+                error "cell table $path: wire on $net: '$wire' is not {layer x1 y1 x2 y2}"
+            }
+            lassign $wire layer x1 y1 x2 y2
+            if {![dict exists $edge_keys $layer]} {
+                error "cell table $path: wire on $net: unknown layer $layer"
+            }
+            foreach value [list $x1 $y1 $x2 $y2] {
+                if {![ks::is_number $value]} {
+                    error "cell table $path: wire on $net: '$wire' has $value for a coordinate"
+                }
+            }
+            lappend shapes [list "$layer of wire {$wire} on $net" $layer \
+                [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+        }
+    }
+
+    # gate contacts
+    foreach {net position} [dict get $table gates] {
+        if {[catch {llength $position} count] || $count < 2 || $count > 3} {
+            error "cell table $path: gate contact for $net: '$position' is not {x y} or {x y shape}"
+        }
+        lassign $position x y shape
+        foreach value [list $x $y] {
+            if {![ks::is_number $value]} {
+                error "cell table $path: gate contact for $net: '$position' has $value for a coordinate"
+            }
+        }
+        if {$shape eq ""} {
+            set shape wide
+        }
+
+        # Refuse an unknown shape in the generator's own words, without the path, so a
+        # build stops with one message whichever of the two meets the shape first
+        if {![dict exists $contact_halves $shape]} {
+            error "gate contact for $net: shape $shape is neither wide nor tall"
+        }
+        dict for {layer halves} [dict get $contact_halves $shape] {
+            lassign $halves half_x half_y
+            lappend shapes [list "$layer of the gate contact for $net at {$position}" $layer \
+                [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
+        }
+    }
+
+    # pins
+    set half [expr {[dict get $template pin_size] / 2.0}]
+    dict for {pin position} [dict get $table pins] {
+        if {[catch {llength $position} count] || $count != 2 || ![ks::is_number [lindex $position 0]] \
+                || ![ks::is_number [lindex $position 1]]} {
+            error "cell table $path: pin $pin: position '$position' is not an x y pair"
+        }
+        lassign $position x y
+        lappend shapes [list "li1 of pin $pin at {$position}" li1 \
+            [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+    return $shapes
+}
+
+# Every shape of the table stays inside the cell outline and out of its layer's edge
+# keep-out on all four sides
+proc ks::check_edges {path template table} {
+    variable edge_keys
+    set name [dict get $table name]
+    set width [expr {[dict get $table sites] * [dict get $template site_width]}]
+    set height [dict get $template height]
+    foreach shape [ks::table_shapes $path $template $table] {
+        lassign $shape item layer x1 y1 x2 y2
+        set key [dict get $edge_keys $layer]
+        set keep [expr {$key eq "" ? 0.0 : [dict get $template $key]}]
+        foreach {edge axis reach line sign} [list left x $x1 0.0 -1 right x $x2 $width 1 \
+                bottom y $y1 0.0 -1 top y $y2 $height 1] {
+            set past [expr {$sign * ($reach - $line)}]
+            set where [format "%s edge of %s at %.3f um" $edge $name $line]
+            if {$past > 1e-6} {
+                error [format "cell table %s: %s reaches %s %.3f, past the %s" $path $item $axis $reach $where]
+            }
+            if {-$past < $keep - 1e-6} {
+                error [format "cell table %s: %s reaches %s %.3f, inside the %.3f um %s keep-out of the %s" \
+                    $path $item $axis $reach $keep $layer $where]
+            }
+        }
+    }
 }
 
 # A router lands on a pin with an mcon and its met1 pad on the pin's own track, so no

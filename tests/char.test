@@ -352,6 +352,26 @@ test bend-small {a miss of 0.9 ps is not added whatever its share} -body {
     ks::bends $base $probe slews
 } -result {}
 
+# One arc whose table is flat at the estimate. The slews, loads and probe point are
+# exact in binary, so the interpolated estimate is the table value exactly and a miss
+# equal to a limit is a real tie.
+proc bend_flat {estimate simulated} {
+    set row [list $estimate $estimate]
+    set base [dict create slews {0.125 0.375} loads {0.01 0.03} \
+        arcs [list [dict create tables [dict create cell_rise [list $row $row]]]]]
+    set probe [dict create slews {0.25} loads {0.01} \
+        arcs [list [dict create tables [dict create cell_rise [list [list $simulated]]]]]]
+    ks::bends $base $probe slews
+}
+
+test bend-ns-tie {a miss of exactly 1 ps, far over 2% of its value, is not added} -body {
+    bend_flat 0.0 0.001
+} -result {}
+
+test bend-percent-tie {a miss of exactly 2%, 1 ns against 50 ns, is not added} -body {
+    bend_flat 51.0 50.0
+} -result {}
+
 test bend-power-ignored {energy tables do not add index points} -body {
     set base [dict create slews {0.1 0.3} loads {0.01 0.03} \
         arcs [list [dict create tables [dict create rise_power {{0.5 0.5} {1.5 1.5}}]]]]

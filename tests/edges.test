@@ -101,6 +101,10 @@ test edges-rail-above-centre {a VGND rail that starts on its centre line is meas
     check_case edges_rail_above_centre
 } -result {1 {{edges_rail_above_centre: rail: met1 across the width at y 0.000 spans 0.000 to 0.240, expected 0.480 um centred on 0.000} {template edges: 1 cells, 1 failures}}}
 
+test edges-rail-off-centre {a VGND rail 1 nm too wide and centred 1.5 nm high fails on its centre} -body {
+    check_case edges_rail_off_centre
+} -result {1 {{edges_rail_off_centre: rail: met1 across the width at y 0.000 spans -0.239 to 0.242, expected 0.480 um centred on 0.000} {template edges: 1 cells, 1 failures}}}
+
 test edges-width-off {a cell 5 nm wider than 3 sites fails} -body {
     check_case edges_width_off
 } -result {1 {{edges_width_off: width: 1.385 um is not a whole number of 0.460 um sites} {template edges: 1 cells, 1 failures}}}
