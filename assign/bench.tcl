@@ -176,7 +176,7 @@ proc ks::assign_deck {path template variants corner pdk_root options params bloc
         lappend lines "xv$index [string tolower [join $inputs]] y$index 0 vd$index vi$index cell_$index"
         lappend lines "v_d$index vd$index 0 $vdd" "v_i$index vi$index 0 $vdd"
         lappend lines "c_y$index y$index 0 [dict get $params load_ff]f"
-        lappend lines ".nodeset v(xv$index.x)=$vdd"
+        lappend lines ".nodeset v(xv$index.x)=$vdd v(y$index)=0"
         incr index
     }
     foreach pin $inputs {
@@ -213,6 +213,7 @@ proc ks::assign_deck {path template variants corner pdk_root options params bloc
                 }
             }
             leak {
+                lappend lines "option abstol=$::ks::leak_abstol"
                 foreach state [ks::vectors $data] {
                     foreach phase {0 1} {
                         set values [concat $state [list $clock $phase]]

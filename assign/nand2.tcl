@@ -97,6 +97,7 @@ proc ks::nand2_deck {path template variants codes corner pdk_root options params
         }
     }
 
+    lappend lines "option abstol=$::ks::leak_abstol"
     foreach state [ks::vectors $inputs] {
         set pwls [ks::sequence_pwls $inputs $state {} $vdd $ramp]
         lappend lines {*}[ks::alter_pwls $pwls] "op"

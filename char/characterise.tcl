@@ -79,6 +79,7 @@ proc ks::char_refine {setup} {
     set work [dict get $setup work]
     set first [ks::read_run [file join $work first]]
     set records [dict get $first records]
+    ks::check_states $records $plan [dict get $setup table] $corner
     foreach tag {base slew_probe load_probe} {
         if {![dict exists $first grids $tag]} {
             error "grids of the first run: no $tag grid"
@@ -189,6 +190,9 @@ proc ks::char_results {setup} {
     }
 
     set plan [dict get $setup plan]
+    foreach run [list $first $refined] {
+        ks::check_states [dict get $run records] $plan [dict get $setup table] [dict get $setup corner]
+    }
     set grid [dict create slews [dict get $refined slews] loads [dict get $refined loads]]
     set records [ks::assemble $plan refined $grid [list $first $refined]]
     set result [ks::reduce $records $plan [dict get $setup corner] refined $grid]

@@ -9,6 +9,9 @@ namespace eval ks {
     # clock is high before a data input moves
     variable clock_slew 0.01e-9
     variable clock_hold 0.3e-9
+
+    # ngspice's default abstol of 1 pA is a fifth of a domino cell's discharged leakage
+    variable leak_abstol 1e-15
 }
 
 # The corner section of the kit's combined library, with its files given in full
@@ -135,8 +138,11 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
         lappend lines ".option $options"
     }
     lappend lines "xdut [string tolower [dict get $table ports]] $cell"
-    if {[dict exists $plan clock]} {
-        lappend lines ".nodeset v(xdut.[string tolower [ks::dynamic_node $table]])=[ks::fmt $vdd]"
+    set domino [dict exists $plan clock]
+    if {$domino} {
+        set output [string tolower [lindex $outputs 0]]
+        lappend lines ".param ks_x=[ks::fmt $vdd] ks_y=0" \
+            ".nodeset v(xdut.[string tolower [ks::dynamic_node $table]])={ks_x} v($output)={ks_y}"
     }
     lappend lines "v_vgnd vgnd 0 0" "v_vpwr vpwr 0 $vdd"
     foreach pin $inputs {
@@ -148,7 +154,6 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
     lappend lines .control "set wr_singlescale" "echo KS start"
 
     # arcs
-    set domino [dict exists $plan clock]
     foreach {grid_tag grid} $grids {
     set arc_index 0
     foreach arc [dict get $plan arcs] {
@@ -203,16 +208,28 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
     }
     }
 
-    # leakage
+    # leakage, grouped by the levels that the nodesets give X and Y
+    variable leak_abstol
+    set groups [dict create]
     set state_index 0
     foreach state [dict get $plan states] {
-        foreach pin $inputs {
-            set value [dict get $state $pin]
-            lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
-        }
-        lappend lines "op" "let leak$state_index = -i(v_vpwr)"
-        lappend lines "echo KS leak $state_index \$&leak$state_index"
+        dict lappend groups [ks::state_levels $table $state $vdd] $state_index $state
         incr state_index
+    }
+    lappend lines "option abstol=$leak_abstol"
+    dict for {levels members} $groups {
+        if {$domino} {
+            lappend lines "alterparam ks_x=[ks::fmt [dict get $levels xdut.[string tolower [ks::dynamic_node $table]]]]" \
+                "alterparam ks_y=[ks::fmt [dict get $levels $output]]" reset "option abstol=$leak_abstol"
+        }
+        foreach {state_index state} $members {
+            foreach pin $inputs {
+                set value [dict get $state $pin]
+                lappend lines "alter @[ks::source_name $pin]\[pwl\] = \[ [ks::pwl $vdd $value $value 0 1e-12] \]"
+            }
+            lappend lines "op" "echo KS nodes $state_index" "print all" "echo KS nodes end"
+            lappend lines "let leak$state_index = -i(v_vpwr)" "echo KS leak $state_index \$&leak$state_index"
+        }
     }
     lappend lines "echo KS end" "quit" ".endc" ".end"
 
@@ -220,13 +237,12 @@ proc ks::write_deck {path cell table corner plan netlist pdk_root grids {options
 }
 
 # The dynamic node of a domino cell, the drain of its precharge device. With the clock
-# high and the function false it has two stable points, and an operating point may land
-# on X low, so every domino deck sets X high as the starting guess. The precharged state
-# is the one the cell holds, and a short transient does not reach it: in dom_and2_1 at tt
-# with A high and B low, N1 is still at 1.65 V after 1 us against 1.59 V at the operating
-# point, which it reaches by 1 ms, and the supply current read at 1 us was 42% below the
-# operating point's. Every other operating point of the deck has one solution, which the
-# guess does not move.
+# high and the function false it has two stable points, and a nodeset on X alone lets
+# ngspice land on X low (all nine such states at ss did), so every leakage state sets
+# nodesets on X and Y at the levels a precharge leaves and the solution is checked
+# against them. A short transient does not reach the precharged state: in dom_and2_1 at
+# tt with A high and B low, N1 is still at 1.65 V after 1 us against 1.59 V at the
+# operating point, which it reaches by 1 ms.
 proc ks::dynamic_node {table} {
     foreach {device entry} [dict get $table devices] {
         if {[dict get $entry role] eq "precharge"} {

@@ -87,6 +87,7 @@ proc ks::read_log {path} {
                 }
                 dict set records arc $key $fields
             }
+            nodes {}
             leak {
                 if {[llength $words] != 3} {
                     error "ngspice output $path: leakage record 'KS [join $words]' is garbled"
@@ -98,7 +99,106 @@ proc ks::read_log {path} {
             }
         }
     }
+    dict set records nodes [ks::read_nodes $path]
     return $records
+}
+
+# Node voltages that 'print all' wrote after each leakage operating point, between
+# "KS nodes STATE" and "KS nodes end". Device and branch vectors (names with #) are left out.
+proc ks::read_nodes {path} {
+    set nodes [dict create]
+    set state ""
+    foreach line [split [ks::read_text $path "ngspice output"] \n] {
+        if {[regexp {^KS nodes (\S+)\s*$} $line -> tag]} {
+            if {$tag eq "end"} {
+                if {$state eq ""} {
+                    error "ngspice output $path: 'KS nodes end' with no block open"
+                }
+                set state ""
+            } else {
+                if {$state ne ""} {
+                    error "ngspice output $path: node block $state has no end"
+                }
+                set state $tag
+                dict set nodes $state {}
+            }
+            continue
+        }
+        if {$state ne "" && [string match "KS *" $line]} {
+            error "ngspice output $path: node block $state has no end"
+        }
+        set line [string trim $line]
+        if {$state eq "" || $line eq ""} continue
+        if {![regexp {^(\S+)\s*=\s*(\S+)$} $line -> name value]} {
+            error "ngspice output $path: node line '$line' of state $state is garbled"
+        }
+        if {[string first # $name] >= 0} continue
+        dict set nodes $state $name [ks::number $value "voltage of $name in state $state"]
+    }
+    if {$state ne ""} {
+        error "ngspice output $path: node block $state has no end"
+    }
+    return $nodes
+}
+
+namespace eval ks {
+    # a solved X or Y must lie this share of VDD from its expected level, and no node
+    # further than rail_margin volts outside the rails
+    variable state_share 0.1
+    variable rail_margin 0.005
+}
+
+# Levels that a leakage state fixes: each output from its function and, in a domino
+# cell, X as the complement of Y, which is the level a precharge leaves
+proc ks::state_levels {table state vdd} {
+    set levels [dict create]
+    if {![dict exists $table function]} {
+        return $levels
+    }
+    dict for {output function} [dict get $table function] {
+        set high [ks::evaluate $function $state]
+        if {[dict exists $table kind] && [dict get $table kind] eq "domino"} {
+            dict set levels xdut.[string tolower [ks::dynamic_node $table]] [expr {$high ? 0.0 : double($vdd)}]
+        }
+        dict set levels [string tolower $output] [expr {$high ? double($vdd) : 0.0}]
+    }
+    return $levels
+}
+
+# Every leakage operating point against the state it stands for. A solution on the
+# other branch or a node pushed past a rail stops the run, naming cell, corner and state.
+proc ks::check_states {records plan table corner} {
+    variable state_share
+    variable rail_margin
+    set vdd [dict get $corner vdd]
+    set index 0
+    foreach state [dict get $plan states] {
+        set where "[dict get $table name] at [dict get $corner name], leakage state [ks::state_text $state]"
+        if {![dict exists $records nodes $index]} {
+            error "$where: no node voltages in the ngspice output"
+        }
+        set nodes [dict get $records nodes $index]
+        dict for {node level} [ks::state_levels $table $state $vdd] {
+            if {![dict exists $nodes $node]} {
+                error "$where: no voltage for $node"
+            }
+            set value [dict get $nodes $node]
+            if {abs($value - $level) > $state_share * $vdd} {
+                error "$where: $node solved at [format %.4g $value] V, not within [format %.3g [expr {$state_share * $vdd}]] V of [format %.3g $level] V"
+            }
+        }
+        dict for {node value} $nodes {
+            if {$value < -$rail_margin || $value > $vdd + $rail_margin} {
+                error "$where: $node solved at [format %.6g $value] V, more than [format %.3g $rail_margin] V outside the rails"
+            }
+        }
+        incr index
+    }
+    return $index
+}
+
+proc ks::state_text {state} {
+    return [join [lmap {pin value} $state {string cat $pin = $value}]]
 }
 
 proc ks::record {records key} {

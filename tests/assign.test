@@ -266,11 +266,11 @@ proc operating_point {table state phase} {
     set lines [list "* one state" {*}[ks::model_lines $::env(PDK_ROOT) tt] ".temp 25" \
         ".option [ks::read_spice_options [file join $::root signoff keeperslice.toml]]" \
         [ks::variant_subckt $::template $table cell {A B CLK Y VGND VPWR_D VPWR_I} $supplies] \
-        "xdut a b clk y 0 vd vi cell" "v_d vd 0 $vdd" "v_i vi 0 $vdd" ".nodeset v(xdut.x)=$vdd"]
+        "xdut a b clk y 0 vd vi cell" "v_d vd 0 $vdd" "v_i vi 0 $vdd" ".nodeset v(xdut.x)=$vdd v(y)=0"]
     foreach {pin value} [concat $state [list CLK $phase]] {
         lappend lines "v_[string tolower $pin] [string tolower $pin] 0 [expr {$value * $vdd}]"
     }
-    lappend lines ".control" "op" "let total = -i(v_d) - i(v_i)" "echo LEAK \$&total" "quit" ".endc" ".end"
+    lappend lines ".control" "option abstol=1e-15" "op" "let total = -i(v_d) - i(v_i)" "echo LEAK \$&total" "quit" ".endc" ".end"
     set handle [open [file join $work deck.sp] w]
     puts $handle [join $lines \n]
     close $handle

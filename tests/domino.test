@@ -124,13 +124,99 @@ proc write_domino_deck {grid} {
     return [split [ks::read_text $::deck_path deck] \n]
 }
 
-test domino-deck-leakage {every leakage state takes an operating point, which starts from X high in a domino deck} -body {
+test domino-deck-leakage {every leakage state takes an operating point, with nodesets on X and Y in a domino deck} -body {
     set lines [write_domino_deck $point]
     list [llength [lsearch -all -exact $lines op]] [llength [lsearch -all -regexp $lines {^echo KS leak }]] \
         [lsearch -all -inline -glob $lines .nodeset*] [llength [lsearch -all -regexp $lines {^tran }]]
 } -cleanup {
     file delete $deck_path
-} -result {16 16 {{.nodeset v(xdut.x)=1.8}} 15}
+} -result {16 16 {{.nodeset v(xdut.x)={ks_x} v(y)={ks_y}}} 15}
+
+# The five states with CLK high and the function true come after the switch to X low, Y high
+test domino-deck-leakage-levels {leakage states are grouped by the levels of X and Y, each group after its nodesets, all at the leakage abstol} -body {
+    set lines [write_domino_deck $point]
+    set start [lsearch -exact $lines "option abstol=1e-15"]
+    set groups {}
+    set current {}
+    foreach line [lrange $lines $start end] {
+        if {[regexp {^alterparam ks_x=(\S+)} $line -> level]} {
+            set current $level
+        } elseif {[regexp {^echo KS leak (\d+) } $line -> state]} {
+            dict lappend groups $current $state
+        }
+    }
+    list [expr {$start > [lsearch -regexp $lines {^tran }]}] [llength [lsearch -all -exact $lines reset]] \
+        [llength [lsearch -all -exact $lines "option abstol=1e-15"]] $groups
+} -cleanup {
+    file delete $deck_path
+} -result {1 2 3 {1.8 {0 1 2 4 5 6 8 9 10 12 14} 0 {3 7 11 13 15}}}
+
+test domino-state-levels {X is the complement of Y, which follows the function with CLK} -body {
+    lmap state {{A1 1 A2 1 B1 0 CLK 1} {A1 0 A2 0 B1 0 CLK 1} {A1 1 A2 1 B1 1 CLK 0}} {
+        ks::state_levels $table $state 1.8
+    }
+} -result {{xdut.x 0.0 y 1.8} {xdut.x 1.8 y 0.0} {xdut.x 1.8 y 0.0}}
+
+# solution check
+
+set one_state [dict replace $plan states {{A1 0 A2 0 B1 0 CLK 1}}]
+set slow [dict get $corners ss_100C_1v60]
+
+proc solved {x y {others {}}} {
+    dict create nodes [dict create 0 [dict merge [dict create a1 0.0 a2 0.0 b1 0.0 clk 1.6 vgnd 0.0 vpwr 1.6 xdut.n1 0.01 xdut.x $x y $y] $others]]
+}
+
+test check-states-inside {X and Y inside 10% of VDD of their levels, every node inside the rails, pass} -body {
+    ks::check_states [solved 1.441 0.159 {xdut.nf -0.0049 xdut.n1 1.6049}] $one_state $table $slow
+} -result 1
+
+test check-states-x-past {X 0.161 V from its level at 1.6 V fails} -body {
+    outcome {ks::check_states [solved 1.439 0.0] $one_state $table $slow}
+} -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: xdut.x solved at 1.439 V, not within 0.16 V of 1.6 V}
+
+test check-states-y-past {Y 0.161 V from its level fails} -body {
+    outcome {ks::check_states [solved 1.6 0.161] $one_state $table $slow}
+} -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: y solved at 0.161 V, not within 0.16 V of 0 V}
+
+test check-states-below-rail {a node 5.1 mV below ground fails} -body {
+    outcome {ks::check_states [solved 1.6 0.0 {xdut.nf -0.0051}] $one_state $table $slow}
+} -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: xdut.nf solved at -0.0051 V, more than 0.005 V outside the rails}
+
+test check-states-above-rail {a node 5.1 mV above VDD fails} -body {
+    outcome {ks::check_states [solved 1.6 0.0 {xdut.n1 1.6051}] $one_state $table $slow}
+} -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: xdut.n1 solved at 1.6051 V, more than 0.005 V outside the rails}
+
+test check-states-no-block {a state without node voltages fails} -body {
+    outcome {ks::check_states [dict create nodes {}] $one_state $table $slow}
+} -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: no node voltages in the ngspice output}
+
+test check-states-no-x {a state without X fails} -body {
+    outcome {ks::check_states [dict create nodes {0 {y 0.0 vpwr 1.6}}] $one_state $table $slow}
+} -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: no voltage for xdut.x}
+
+proc node_log {body} {
+    set path [file join [temporaryDirectory] nodes.txt]
+    ks::write_text $path "KS start\n$body\nKS leak 0 1e-12\nKS end"
+    set result [outcome {ks::read_log $path}]
+    file delete $path
+    return $result
+}
+
+test read-nodes-garbled {a node line that is not NAME = VALUE fails} -body {
+    node_log "KS nodes 0\nxdut.x 1.6\nKS nodes end"
+} -match glob -result {*node line 'xdut.x 1.6' of state 0 is garbled}
+
+test read-nodes-not-number {a node value that is not a number fails} -body {
+    node_log "KS nodes 0\nxdut.x = 1.6O\nKS nodes end"
+} -match glob -result {*voltage of xdut.x in state 0 is '1.6O', not a number}
+
+test read-nodes-no-end {a node block without its end fails} -body {
+    node_log "KS nodes 0\nxdut.x = 1.6"
+} -match glob -result {*node block 0 has no end}
+
+test read-nodes-stray-end {an end with no block open fails} -body {
+    node_log "xdut.x = 1.6\nKS nodes end"
+} -match glob -result {*'KS nodes end' with no block open}
 
 test domino-dynamic-node {the dynamic node is the precharge device's drain, and a cell without one fails} -body {
     list [ks::dynamic_node $table] [outcome {ks::dynamic_node [dict replace $table devices [dict create MN {role pulldown d X g A s VGND}]]}]
@@ -363,5 +449,36 @@ test domino-verilog-fall-only {a timing group with a fall table but no rise tabl
 test domino-verilog-two-tables {a timing group with two rise tables fails} -body {
     outcome {ks::specify_delays [timing_group {cell_rise cell_rise}] dom_test A1 Y 0.08 0.004}
 } -result {Liberty: dom_test A1 to Y has 2 cell_rise tables}
+
+# One state of the extracted-form case netlist at ss, solved by ngspice with the nodesets
+# that the including deck gives
+proc solve_case {body x y} {
+    set vdd 1.6
+    set work [file join [temporaryDirectory] opcheck]
+    file delete -force $work
+    file mkdir $work
+    ks::write_spiceinit $work
+    ks::write_text [file join $work deck.sp] [join [list "* one leakage state" \
+        {*}[ks::model_lines $::env(PDK_ROOT) ss] ".temp 100" ".option gmin=1e-15" \
+        ".include [file join $::cases extracted_dom_ao21_1_fast.spice]" \
+        ".param vdd=$vdd ks_x=$x ks_y=$y level_a1=0 level_a2=0 level_b1=0 level_clk=$vdd" \
+        ".include [file join $::cases $body]" ".end"] \n]
+    ngspice_output $work
+    set records [ks::read_log [file join $work out.txt]]
+    file delete -force $work
+    return $records
+}
+
+test check-states-case-deck {the case deck solved from the precharged levels passes the check} -body {
+    ks::check_states [solve_case opcheck_dom_ao21.sp 1.6 0] $one_state $table $slow
+} -result 1
+
+test check-states-case-deck-wrong-branch {the same deck with nodesets at X low and Y high solves on the discharged branch, which the check refuses} -body {
+    outcome {ks::check_states [solve_case opcheck_dom_ao21.sp 0 1.6] $one_state $table $slow}
+} -match glob -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: xdut.x solved at * V, not within 0.16 V of 1.6 V}
+
+test check-states-case-deck-outside-rails {Y pulled below ground by a current source fails on the rail margin} -body {
+    outcome {ks::check_states [solve_case opcheck_dom_ao21_pulled.sp 1.6 0] $one_state $table $slow}
+} -match glob -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: y solved at -* V, more than 0.005 V outside the rails}
 
 finish

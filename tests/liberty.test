@@ -185,4 +185,59 @@ test lib-sta-past-table {OpenSTA flags inv_1 driving 0.2 pF, past the end of its
     file delete $typical_lib
 } -result {0.2 {{driver/Y max_capacitance 0.20}} 0.05 {}}
 
+# fast and mixed domino cells
+
+source [file join $root char plan.tcl]
+
+# leakage_power of every state in which CLK is high and the function true, by its when
+proc discharged_leakage {path cell function} {
+    set result [dict create]
+    foreach group [ks::children [ks::lib_cell_group [ks::parse_liberty $path] $cell] leakage_power] {
+        set when [ks::attribute $group when]
+        set state {}
+        foreach term [split $when &] {
+            lappend state [string trimleft $term !] [expr {[string index $term 0] ne "!"}]
+        }
+        if {[ks::evaluate $function $state]} {
+            dict set result $when [ks::attribute $group value]
+        }
+    }
+    return $result
+}
+
+# Mismatches over 0.5% between two cells' discharged states
+proc discharged_mismatches {path first second function} {
+    set ours [discharged_leakage $path $first $function]
+    set theirs [discharged_leakage $path $second $function]
+    if {[dict size $ours] == 0 || [lsort [dict keys $ours]] ne [lsort [dict keys $theirs]]} {
+        error "$path: $first and $second have different discharged states"
+    }
+    set misses {}
+    dict for {when value} $ours {
+        set other [dict get $theirs $when]
+        if {abs($value - $other) > 0.005 * $other} {
+            lappend misses "[file tail $path] $when: $value against $other"
+        }
+    }
+    return $misses
+}
+
+# With X discharged and Y high the output pfet, the only device in which the mixed
+# dom_ao21_1 differs from the fast one, is on, so both cells leak alike there.
+test lib-fast-mixed-discharged {dom_ao21_1_fast and dom_ao21_1_mixed leak within 0.5% in every discharged state at every corner} -body {
+    set misses {}
+    foreach path [lsort [glob -directory [file join $root lib] keeperslice__*.lib]] {
+        lappend misses {*}[discharged_mismatches $path dom_ao21_1_fast dom_ao21_1_mixed {((A1&A2)|B1)&CLK}]
+    }
+    set misses
+} -result {}
+
+test lib-fast-mixed-discharged-case {a discharged state 0.6% apart between the two cells is found} -body {
+    discharged_mismatches [file join $cases liberty_discharged.lib] dom_ao21_1_fast dom_ao21_1_mixed {((A1&A2)|B1)&CLK}
+} -result {{liberty_discharged.lib A1&A2&!B1&CLK: 8.05 against 8.0}}
+
+test lib-fast-mixed-discharged-missing {a cell without discharged states fails} -body {
+    outcome {discharged_mismatches [file join $cases liberty_discharged.lib] dom_ao21_1_fast dom_and2_1_none {((A1&A2)|B1)&CLK}}
+} -match glob -result {*no cell dom_and2_1_none}
+
 finish

@@ -6,7 +6,7 @@
 .param mismatch_factor=1
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
-.option gmin=1e-15
+.option gmin=1e-15 abstol=1e-15
 .include ../../../../study/xor2/forms.sp
 
 vvgnd vgnd 0 0

@@ -24,9 +24,10 @@ vl6 sl6 0 1.8
 vl7 sl7 0 1.8
 vl8 sl8 0 1.8
 
-* The held states have two stable points, so the dynamic node is started high as
-* the precharge leaves it.
-.nodeset v(xl5.x)=1.8 v(xl6.x)=1.8 v(xl7.x)=1.8 v(xl8.x)=1.8
+* The held states have two stable points, so X and Y are started as the precharge
+* leaves them. The op runs with abstol at 1 fA, because the default 1 pA is a large
+* part of a few pA.
+.nodeset v(xl5.x)=1.8 v(xl6.x)=1.8 v(xl7.x)=1.8 v(yl5)=0 v(yl6)=0 v(yl7)=0 v(xl8.x)=0 v(yl8)=1.8
 
 * evaluate arcs: CLK rises at 0.5 ns, then A or B at 1 ns
 xclk high high clk yclk 0 sclk hand_dom_and2_1_mixed
@@ -40,6 +41,7 @@ ca ya 0 5f
 cb yb 0 5f
 
 .control
+option abstol=1e-15
 op
 echo HAND leak $&i(vl1) $&i(vl2) $&i(vl3) $&i(vl4) $&i(vl5) $&i(vl6) $&i(vl7) $&i(vl8)
 tran 1p 2.5n 0 1p

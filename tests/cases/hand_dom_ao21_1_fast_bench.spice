@@ -12,12 +12,14 @@ xarc high high low clk y vgnd vpwr dom_ao21_1_fast
 cy y 0 4f
 
 * leakage with A1 and CLK high, A2 and B1 low, on its own supply. The node X has two
-* stable points here, so it is started high as the precharge leaves it.
+* stable points here, so X and Y are started as the precharge leaves them. The op runs
+* with abstol at 1 fA, because the default 1 pA is a large part of a few pA.
 vleak sleak 0 1.8
 xleak high low low high yleak vgnd sleak dom_ao21_1_fast
-.nodeset v(xleak.x)=1.8
+.nodeset v(xleak.x)=1.8 v(yleak)=0
 
 .control
+option abstol=1e-15
 op
 echo HAND leak $&i(vleak)
 tran 1p 6n 0 1p
