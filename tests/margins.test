@@ -3,6 +3,7 @@ source [file join $root study margins run.tcl]
 
 set limits [file join $cases margins_limits.toml]
 set corners [ks::read_corners $limits]
+set owed [margins::read_owed $root [file join $cases margins_library.toml]]
 set work [makeDirectory margins_work]
 
 # A copy of the page's runs, each log under signoff's name. The cases keep them as
@@ -19,8 +20,22 @@ proc page_copy {} {
     return $folder
 }
 
-proc collect {folder} {
-    return [margins::collect $folder $::limits]
+proc collect {folder {owed ""}} {
+    if {$owed eq ""} {
+        set owed $::owed
+    }
+    return [margins::collect $folder $::limits $owed]
+}
+
+# Every line of one cell's figures taken out of each run log of a target folder
+proc drop_cell {folder cell} {
+    foreach log [glob -directory $folder */run.log] {
+        set lines [split [ks::read_text $log "run log"] \n]
+        set kept [lmap line $lines {if {[string match *_$cell* $line]} continue else {set line}}]
+        set handle [open $log w]
+        puts -nonewline $handle [join $kept \n]
+        close $handle
+    }
 }
 
 # One run of a folder name, with figures of one name given as cell value pairs
@@ -245,6 +260,54 @@ test margins-rows-at-garbled {an at table the page cannot read fails} -body {
         [outcome {margins::parse_at {{temp = [-40, hot]}} at}] \
         [outcome {margins::parse_at {temp = [-40, 100]} at}]
 } -result {{at sets cload, but the page reads only temp and vdd} {at temp holds 'hot', not a number} {at is not an inline table: temp = [-40, 100]}}
+
+# drawn cells that each bench must run
+
+test margins-owed-project {every drawn cell with logic owes min_supply, and every domino cell with an inner stack node all four benches} -body {
+    margins::read_owed $root [file join $root signoff keeperslice.toml]
+} -result {inv_1 min_supply tap_1 {} dom_ao21_1_fast {keeper_hold evaluate charge_share min_supply} dom_ao21_1_mixed {keeper_hold evaluate charge_share min_supply} dom_and2_1_mixed {keeper_hold evaluate charge_share min_supply} xor2_1 min_supply}
+
+test margins-owed-stack {a domino cell with its inputs in series owes charge_share, one with them in parallel does not} -body {
+    lmap cell {dom_and2_1_fast dom_or2_1_fast} {
+        set table [ks::read_table [file join $root cells $cell.tcl] $template]
+        list [margins::inner_nodes $table] [margins::owed_benches $table]
+    }
+} -result {{N1 {keeper_hold evaluate charge_share min_supply}} {{} {keeper_hold evaluate min_supply}}}
+
+test margins-cells-static-missing {a min_supply run without a drawn static cell fails} -body {
+    set folder [page_copy]
+    drop_cell [file join $folder min_supply nominal] xor2_1
+    outcome {collect $folder}
+} -match glob -result {run folder */min_supply/nominal: no figure of xor2_1, a drawn cell that the min_supply bench must run}
+
+test margins-cells-domino-missing {a drawn domino cell that the benches leave out fails at the first of them} -body {
+    set more $owed
+    dict set more dom_ao21_1_mixed {keeper_hold evaluate charge_share min_supply}
+    outcome {collect [page_copy] $more}
+} -match glob -result {run folder */keeper_hold/nominal: no figure of dom_ao21_1_mixed, a drawn cell that the keeper_hold bench must run}
+
+test margins-cells-stray {figures of a cell that is not drawn fail} -body {
+    set fewer $owed
+    dict unset fewer inv_1
+    outcome {collect [page_copy] $fewer}
+} -match glob -result {run folder */min_supply/nominal: figures of inv_1, which is not a drawn cell}
+
+test margins-library-garbled {a configuration whose drawn cells cannot be read fails} -body {
+    lmap case {margins_limits.toml margins_library_unquoted.toml margins_library_twice.toml margins_library_unknown.toml} {
+        outcome {margins::read_owed $root [file join $cases $case]}
+    }
+} -match glob -result {{configuration */margins_limits.toml: no cells in one \[library\] table} {configuration */margins_library_unquoted.toml line 3: cells holds xor2_1, not a quoted cell name} {configuration */margins_library_twice.toml line 3: cells names inv_1 twice} {cell table */cells/nand9_1.tcl: no such file}}
+
+# the charge_share edge
+
+test margins-charge-share-slew {the top input of charge_share ramps at the fastest slew of the Liberty index} -body {
+    set bench [ks::read_text [file join $root benches charge_share.sp] bench]
+    set grid [ks::load_dict [file join $root char grid.tcl] grid]
+    set fastest [tcl::mathfunc::min {*}[dict get $grid slews]]
+    list [regexp -line {^\.param slew = ([0-9.]+)n$} $bench -> slew] [expr {$slew == $fastest}] \
+        [regexp -line {^\.param ramp = \{slew / 0\.6\}$} $bench] \
+        [regexp -line {^vtop top 0 pwl\(0 0 \{top_at\} 0 \{top_at \+ ramp\} \{vdd\}\)$} $bench]
+} -result {1 1 1 1}
 
 # the page
 

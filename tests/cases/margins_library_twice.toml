@@ -1,0 +1,3 @@
+# A cell named twice
+[library]
+cells = ["inv_1", "xor2_1", "inv_1"]

@@ -1,0 +1,3 @@
+# A cell with no table
+[library]
+cells = ["inv_1", "nand9_1"]

@@ -1,0 +1,3 @@
+# A cell name without its quotes
+[library]
+cells = ["inv_1", xor2_1]
