@@ -5,6 +5,17 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
+# The README's tools, named before anything starts when one is missing
+TOOLS := magic netgen ngspice openroad iverilog vvp klayout tclsh signoff
+MISSING := $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(tool)))
+MISSING += $(if $(wildcard $(MAGICRC)),,sky130A under PDK_ROOT=$(PDK_ROOT))
+MISSING += $(if $(shell echo 'package require json; package require sha256' | tclsh 2>&1),tcllib)
+ifneq ($(strip $(MISSING)),)
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+$(error missing tools: $(strip $(MISSING)))
+endif
+endif
+
 CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed xor2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
 TYPICAL := tt_025C_1v80
@@ -24,10 +35,10 @@ BENCHES := $(DECKS) gen/diffusion.tcl assign/netlist.tcl assign/bench.tcl assign
 ASSIGN := $(BENCHES) assign/assign.tcl assign/study.tcl
 NAND2 := $(BENCHES) assign/nand2.tcl assign/study.tcl study/nand2/nand2.tcl
 SIZING := $(BENCHES) $(wildcard study/sizing/*.tcl) $(SIZED:%=cells/%.tcl)
-EXTRACTION := $(BENCHES) assign/assign.tcl $(wildcard study/extracted/*.tcl)
+EXTRACTION := $(BENCHES) assign/assign.tcl $(wildcard study/extracted/*.tcl) char/extraction.tcl
 XOR2_RUNS := build/study/xor2/delay/ngspice.txt build/study/xor2/leakage/ngspice.txt
 TB := tb/adder8.tcl tb/adder8_tb.v rtl/adder8.v gen/table.tcl $(wildcard verilog/*.v)
-DATASHEET := char/datasheet.tcl char/switch.tcl char/libread.tcl char/layout_png.py char/corners.tcl char/deck.tcl gen/table.tcl template/ks12t.tcl $(LIMITS) study/extracted/section.tcl
+DATASHEET := char/datasheet.tcl char/switch.tcl char/libread.tcl char/layout_png.py char/corners.tcl char/deck.tcl gen/table.tcl template/ks12t.tcl $(LIMITS) char/extraction.tcl
 
 # built views, each compared with its committed copy by signoff's rebuilt check
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -95,15 +106,17 @@ EXTRACTED_RUNS := $(EXTRACTED:%=build/study/extracted/%/ngspice.txt)
 NGSPICE_RUNS := $(CHAR_RUNS) $(ASSIGN_RUNS) $(SIZING_RUNS) $(EXTRACTED_RUNS) $(XOR2_RUNS) build/assign/nand2/ngspice.txt
 
 $(NGSPICE_RUNS): %/ngspice.txt: %/deck.sp
-	cd $(@D) && ngspice -b deck.sp > ngspice.part 2>&1 || { tail -n 30 ngspice.part; exit 1; }
+	@echo "ngspice $(subst /, ,$(patsubst build/%/ngspice.txt,%,$@))"
+	@cd $(@D) && ngspice -b deck.sp > ngspice.part 2>&1 || { tail -n 30 ngspice.part; exit 1; }
 	mv $(@D)/ngspice.part $@
 
 # One Magic run per cell in its own folder, so make -j is safe. $(1) is the table,
 # $(2) the folder that receives the GDS and LEF.
 define magic_build
+	@echo "magic build $*"
 	@rm -rf build/work/$*
 	@mkdir -p build/work/$* build/mag $(2)
-	cd build/work/$* && KS_CELL=$* KS_ROOT=$(CURDIR) KS_TABLE=$(CURDIR)/$(1) \
+	@cd build/work/$* && KS_CELL=$* KS_ROOT=$(CURDIR) KS_TABLE=$(CURDIR)/$(1) \
 		KS_WORK=$(CURDIR)/build/work/$* \
 		$(MAGIC) $(CURDIR)/gen/build_cell.tcl < /dev/null > build.log 2>&1 \
 		|| { cat build.log; exit 1; }
@@ -131,7 +144,8 @@ build/lef/keeperslice_site.lef: template/ks12t.tcl gen/site_lef.tcl gen/table.tc
 
 # signoff extract writes every netlist in one run, which keeps its own folders unshared
 build/extracted/stamp: $(GDS) $(CELLS:%=schematics/%.spice) $(SPICE_CONFIG)
-	signoff extract $(SPICE_CONFIG) $(CELLS)
+	@echo "signoff extract $(CELLS)"
+	@signoff extract $(SPICE_CONFIG) $(CELLS)
 	touch $@
 
 # Characterisation of one cell at one corner: the base grid with midpoint probes,
@@ -210,9 +224,10 @@ MARGIN_SIMS := $(MARGIN_BENCHES:%=build/study/margins/%/nominal/sim.txt) \
 # status stops here, and the page refuses a failed run from sim.txt. With -j 1, make -jN
 # runs at most N ngspice processes.
 define margin_sim
+	@echo "signoff sim $(1)"
 	@rm -rf $(@D)
 	@mkdir -p $(@D)
-	signoff sim -j 1 $(SPICE_CONFIG) $(1) > $(@D)/sim.part 2>&1; test $$? -le 1 || { cat $(@D)/sim.part; exit 1; }
+	@signoff sim -j 1 $(SPICE_CONFIG) $(1) > $(@D)/sim.part 2>&1; test $$? -le 1 || { cat $(@D)/sim.part; exit 1; }
 	cd build/signoff/keeperslice.sim.$(word 1,$(1))/spec/$(word 1,$(1)) && for run in *; do \
 		mkdir -p $(CURDIR)/$(@D)/$$run && cp $$run/run.log $(CURDIR)/$(@D)/$$run/ || exit 1; done
 	mv $(@D)/sim.part $@
@@ -248,7 +263,7 @@ BLOCK_TOP := adder8_block
 BLOCK_CELLS := $(CELLS)
 TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 LAYER_MAP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map
-BLOCK_INPUTS := $(filter-out block/report.tcl,$(wildcard block/*.tcl)) $(BLOCK_NETLIST) \
+BLOCK_INPUTS := $(filter-out block/report.tcl,$(wildcard block/*.tcl)) $(BLOCK_NETLIST) template/ks12t.tcl gen/table.tcl \
 	build/lef/keeperslice_site.lef $(BLOCK_CELLS:%=build/lef/%.lef) build/lib/keeperslice__$(TYPICAL).lib
 BLOCK_ENV := KS_NETLIST=$(BLOCK_NETLIST) KS_TOP=$(BLOCK_TOP) KS_CELLS='$(BLOCK_CELLS)' \
 	KS_LEF_DIR=build/lef KS_LIBERTY=build/lib/keeperslice__$(TYPICAL).lib
@@ -258,7 +273,8 @@ block: build/block/final.gds $(BLOCK_PAGE)
 build/block/final.def: $(BLOCK_INPUTS) $(TECH_LEF)
 	rm -rf $(@D)
 	mkdir -p $(@D)
-	$(BLOCK_ENV) KS_OUT=$(@D) openroad -no_init -exit block/flow.tcl > $(@D)/flow.part 2>&1 \
+	@echo "openroad block/flow.tcl $(BLOCK_TOP)"
+	@$(BLOCK_ENV) KS_OUT=$(@D) openroad -no_init -exit block/flow.tcl > $(@D)/flow.part 2>&1 \
 		|| { tail -n 30 $(@D)/flow.part; exit 1; }
 	mv $(@D)/flow.part $(@D)/flow.log
 

@@ -1,17 +1,13 @@
 # Core, rows, tracks and pins
 
 namespace eval block {
-    variable site ks12t
-    variable site_width 0.46
-    variable row_height 4.08
-    variable grid_y 0.34
     variable min_rows 8
     variable utilisation 0.5
     # tapcell puts the first tap of every other row 2 x 13.8 um in, so a row of 60
     # sites or fewer gets no tap there
     variable min_sites 61
-    variable margin_x 4.60
-    variable margin_y 4.08
+    variable margin_sites 10
+    variable margin_rows 1
 }
 
 proc block::cell_area {} {
@@ -30,15 +26,19 @@ proc block::on_grid {value step} {
 }
 
 proc block::floorplan {} {
-    variable site
-    variable site_width
-    variable row_height
-    variable grid_y
+    variable template
     variable min_rows
     variable min_sites
     variable utilisation
-    variable margin_x
-    variable margin_y
+    variable margin_sites
+    variable margin_rows
+
+    set site [dict get $template site]
+    set site_width [dict get $template site_width]
+    set row_height [dict get $template height]
+    set grid_y [dict get $template track_pitch]
+    set margin_x [format %.3f [expr {$margin_sites * $site_width}]]
+    set margin_y [format %.3f [expr {$margin_rows * $row_height}]]
 
     # Core from the cell area: square-ish, never under the rows that hd's strap pitch needs
     set core_area [expr {[block::cell_area] / $utilisation}]
@@ -74,10 +74,20 @@ proc block::floorplan {} {
 
 block::floorplan
 
-# tracks of sky130_fd_sc_hd's platform
-make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
-make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
-make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
+# li1 to met2 on the template's pin grid, met3 to met5 as sky130_fd_sc_hd's platform makes
+# them. met1 takes the pitch of the pin rows in x as well, as hd's platform does.
+proc block::tracks {} {
+    variable template
+    set x0 [dict get $template pin_x0]
+    set dx [dict get $template pin_dx]
+    set y0 [dict get $template pin_y0]
+    set dy [dict get $template pin_dy]
+    make_tracks li1 -x_offset $x0 -x_pitch $dx -y_offset $y0 -y_pitch $dy
+    make_tracks met1 -x_offset $y0 -x_pitch $dy -y_offset $y0 -y_pitch $dy
+    make_tracks met2 -x_offset $x0 -x_pitch $dx -y_offset $x0 -y_pitch $dx
+}
+
+block::tracks
 make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40

@@ -6,6 +6,8 @@ namespace eval block {
     variable fillers {tap_1}
 }
 
+source [file join $block::root gen table.tcl]
+
 proc block::setting {name {default ""}} {
     if {[info exists ::env($name)] && [string trim $::env($name)] ne ""} {
         return [string trim $::env($name)]
@@ -25,6 +27,7 @@ proc block::require {what path} {
 
 proc block::settings {} {
     variable root
+    variable template
     variable tech_lef
     variable site_lef
     variable cell_lefs
@@ -34,6 +37,7 @@ proc block::settings {} {
     variable out
 
     set pdk [block::setting PDK_ROOT]
+    set template_file [block::setting KS_TEMPLATE [file join $root template ks12t.tcl]]
     set lef_dir [block::setting KS_LEF_DIR [file join $root lef]]
     set tech_lef [block::setting KS_TECH_LEF \
         [file join $pdk sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]]
@@ -45,6 +49,7 @@ proc block::settings {} {
     set out [block::setting KS_OUT [file join $root build block]]
 
     # every input before any is read
+    block::require template $template_file
     block::require "technology LEF" $tech_lef
     block::require "site LEF" $site_lef
     foreach path $cell_lefs {
@@ -52,5 +57,8 @@ proc block::settings {} {
     }
     block::require Liberty $liberty
     block::require netlist $netlist
+    if {[catch {ks::read_template $template_file} template]} {
+        error "block flow: $template"
+    }
     file mkdir $out
 }

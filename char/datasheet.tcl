@@ -3,10 +3,9 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root gen table.tcl]
-foreach part {libread corners deck switch} {
+foreach part {libread corners deck switch extraction} {
     source [file join $here $part.tcl]
 }
-source [file join $root study extracted section.tcl]
 
 namespace eval ks {
     variable datasheet_corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95}
@@ -579,6 +578,8 @@ proc ks::write_datasheet {root cell out png {extraction {}}} {
     if {$beside_kit} {
         lappend lines "Leakage is in pW, for each input state and as the mean over the states. The $nearest column is the kit cell's own leakage at $datasheet_typical in the same input state, from the kit's Liberty. The two are not measured alike, because ours come from ngspice on the extracted cell and the kit's from its own Liberty. The last column names our fast devices ([join $ks::fast_models { and }]) that are off in that state, as a switch-level solution of the cell's devices finds them. A device marked full supply has VPWR on one side and VGND on the other. An unmarked one sits in a stack under another off device or has the same level on both sides, so it leaks far less." ""
         lappend header "$nearest at $datasheet_typical" "fast devices off"
+    } elseif {[dict get $table kind] eq "domino"} {
+        lappend lines "Leakage is in pW, for each input state and as the mean over the states. With CLK high and the function false the cell has two stable states, X high as a precharge leaves it and X low after a discharge. The figure given is the X-high one. A cell whose X was discharged stays discharged for milliseconds after its inputs fall, so its leakage in such a state depends on what came before." ""
     } elseif {[llength $leakage] > 1} {
         lappend lines "Leakage is in pW, for each input state and as the mean over the states." ""
     } else {

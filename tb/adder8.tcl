@@ -63,10 +63,24 @@ proc tb::run {root netlist folder models} {
     if {$failed} {
         error "testbench failed on $netlist:\n[string trim $text]"
     }
-    if {![regexp -line {^adder8_block: (\d+) vectors compared.*$} $text line count] || $count != $vectors} {
+    set line [tb::judge $netlist $text]
+    file rename $part $report
+    return $line
+}
+
+# The testbench's closing line: every vector compared, and the outputs settled before the compare
+proc tb::judge {netlist text} {
+    variable vectors
+    set pattern {^adder8_block: (\d+) vectors compared, outputs settle (\S+) ns after CLK rises, within the (\S+) ns evaluate phase$}
+    if {![regexp -line $pattern $text line count settle evaluate] || $count != $vectors} {
         error "testbench on $netlist did not compare all $vectors vectors:\n[string trim $text]"
     }
-    file rename $part $report
+    if {![ks::is_number $settle] || ![ks::is_number $evaluate]} {
+        error "testbench on $netlist gives no settling time: $line"
+    }
+    if {$settle >= $evaluate} {
+        error "testbench on $netlist: outputs settle $settle ns after CLK rises, not before the compare at $evaluate ns"
+    }
     return $line
 }
 

@@ -4,10 +4,28 @@ source [file join $root block report.tcl]
 set work [file join $root build test block_work]
 file delete -force $work
 file mkdir $work
-set cells {inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed}
 set pdk $env(PDK_ROOT)
 set tech_lef [file join $pdk sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
 set page_case [file join $cases block_page]
+
+# The cells that make builds, as the Makefile's CELLS. A make that writes anything on
+# stderr fails here too, so a warning cannot pass as a cell name.
+proc make_cells {makefile} {
+    set command [list make -s --no-print-directory -C [file dirname $makefile] -f [file tail $makefile] \
+        --eval {print-cells-for-test: ; @echo $(CELLS)} print-cells-for-test]
+    if {[catch {exec {*}$command < /dev/null} output]} {
+        error "cannot read CELLS from $makefile: [lindex [split $output \n] 0]"
+    }
+    if {[llength $output] == 0} {
+        error "$makefile has no CELLS"
+    }
+    return $output
+}
+
+if {[catch {make_cells [file join $root Makefile]} cells]} {
+    set cells_error $cells
+    set cells {}
+}
 
 # The flow's own message when it stops, or the last lines of its output when it runs on
 proc flow_error {args} {
@@ -88,6 +106,27 @@ proc page_error {folder} {
     return [outcome {page $folder [file join $::work page.md]}]
 }
 
+# the cell list
+
+test block-cells-make {the cell list is the Makefile's CELLS, with the tap} -body {
+    if {[info exists cells_error]} {
+        return $cells_error
+    }
+    expr {"tap_1" in $cells}
+} -result 1
+
+test block-cells-no-makefile {a missing Makefile fails the cell list} -body {
+    outcome {make_cells [file join $work Makefile]}
+} -match glob -result "cannot read CELLS from [file join $work Makefile]: *"
+
+test block-cells-garbled {a Makefile that make cannot read fails the cell list} -body {
+    outcome {make_cells [file join $cases block_cells_garbled.mk]}
+} -match glob -result "cannot read CELLS from [file join $cases block_cells_garbled.mk]: *missing 'endif'*"
+
+test block-cells-none {a Makefile without CELLS fails the cell list} -body {
+    outcome {make_cells [file join $cases block_cells_none.mk]}
+} -result "[file join $cases block_cells_none.mk] has no CELLS"
+
 # missing inputs stop the flow before it reads anything
 
 test block-flow-missing-lef {a missing cell LEF stops the flow with the file's name} -body {
@@ -98,7 +137,15 @@ test block-flow-missing-lef {a missing cell LEF stops the flow with the file's n
         file copy [file join $root lef $name.lef] $lef_dir
     }
     flow_error KS_LEF_DIR $lef_dir
-} -result "block flow: cell LEF [file join $work lef dom_and2_1_mixed.lef]: no such file"
+} -result "block flow: cell LEF [file join $work lef [lindex $cells end].lef]: no such file"
+
+test block-flow-missing-template {a missing template stops the flow with its name} -body {
+    flow_error KS_TEMPLATE [file join $work missing.tcl]
+} -result "block flow: template [file join $work missing.tcl]: no such file"
+
+test block-flow-garbled-template {a template with a site width that is not a number stops the flow} -body {
+    flow_error KS_TEMPLATE [file join $cases block_template_garbled.tcl]
+} -result "block flow: template [file join $cases block_template_garbled.tcl]: site_width is not numeric: 0.46um"
 
 test block-flow-missing-site-lef {a LEF folder without the site LEF stops the flow} -body {
     set lef_dir [file join $work no_site]

@@ -92,6 +92,14 @@ test extracted-wiring-garbled {a wiring capacitance with a unit fails} -body {
     outcome {collect_case extracted_run.txt extracted_wiring_garbled}
 } -result {extracted netlist dom_ao21_1_fast: Cw3 is '1.5726e-16f', not a capacitance in F}
 
+# In an RC netlist a net is split into NET__PIECE nodes. Every piece of x counts, and
+# xa, a net whose name only begins with x, does not.
+test extracted-wiring-rc {the wiring of a net sums the capacitance on all its RC pieces} -body {
+    set netlist [extracted::read_netlist [file join $cases extracted_rc_nodes.spice]]
+    list [format %.3f [extracted::wiring $netlist x]] [format %.3f [extracted::wiring $netlist Y]] \
+        [format %.3f [extracted::junction_area $netlist]]
+} -result {0.600 0.400 0.650}
+
 test extracted-wiring-none {a net without wiring capacitance fails instead of giving zero} -body {
     outcome {extracted::wiring [dict get [case_netlists] fast] nx}
 } -result {extracted netlist dom_ao21_1_fast: no wiring capacitance on nx}
@@ -178,7 +186,7 @@ test extracted-section-small-faster {a cell 9.99% faster and 9.97% less leaky ge
 
 test extracted-section-slower {a cell over 10% slower gets the wiring as its cause} -body {
     notes [synthetic {100 110.01 116 128} {380 380 7.12 7.12}] dom_ao21_1_fast
-} -result {The extracted cell is 10.0% slower because its netlist adds 1.04 fF of wiring capacitance on X and 0.84 fF on Y (next to the 5 fF load), and on A1_A2 X falls 4.0 ps later and Y follows X 6.0 ps later.}
+} -result {The extracted cell is 10.0% slower because its netlist adds the wires' resistance and 1.04 fF of wiring capacitance on X and 0.84 fF on Y (next to the 5 fF load), and on A1_A2 X falls 4.0 ps later and Y follows X 6.0 ps later.}
 
 test extracted-section-faster {a cell over 10% faster gets its stages and its source and drain area} -body {
     notes [synthetic {100 89.99 116 104} {380 380 7.12 7.12}] dom_ao21_1_fast
@@ -198,7 +206,7 @@ test extracted-section-less-leaky {a leakage over 10% lower, with CLK low moving
 test extracted-section-mixed {the mixed cell's table carries the penalty at both levels} -body {
     set results [synthetic {100 110 116 132} {380 380 7.12 7.12}]
     concat [rows $results dom_ao21_1_mixed] [list [notes $results dom_ao21_1_mixed]]
-} -result {{| schematic | A1_A2 | 116.0 | 7.12 | +16.0% |} {| extracted | A1_A2 | 132.0 | 7.12 | +20.0% |} {| difference |  | +13.8% | 0.0% |  |} {Against dom_ao21_1_fast the penalty on the worst arc is +16.0% at schematic level and +20.0% after extraction, both within the assigner's 20%. The extracted cell is 13.8% slower because its netlist adds 1.04 fF of wiring capacitance on X and 0.84 fF on Y (next to the 5 fF load), and on A1_A2 X falls 6.4 ps later and Y follows X 9.6 ps later.}}
+} -result {{| schematic | A1_A2 | 116.0 | 7.12 | +16.0% |} {| extracted | A1_A2 | 132.0 | 7.12 | +20.0% |} {| difference |  | +13.8% | 0.0% |  |} {Against dom_ao21_1_fast the penalty on the worst arc is +16.0% at schematic level and +20.0% after extraction, both within the assigner's 20%. The extracted cell is 13.8% slower because its netlist adds the wires' resistance and 1.04 fF of wiring capacitance on X and 0.84 fF on Y (next to the 5 fF load), and on A1_A2 X falls 6.4 ps later and Y follows X 9.6 ps later.}}
 
 test extracted-section-past-penalty {extraction that takes the mixed cell past the penalty says so} -body {
     string range [notes [synthetic {100 105 116 127} {380 380 7.12 7.12}] dom_ao21_1_mixed] 0 140

@@ -19,6 +19,10 @@ proc extracted_terminals {path} {
             }
             set $key $value
         }
+        # the RC extraction splits a net into NET__PIECE nodes
+        foreach terminal {d g s} {
+            regsub {__.*$} [set $terminal] {} $terminal
+        }
         dict set result [list $model [string tolower $g]] [dict create [string tolower $d] [list $ad $pd] [string tolower $s] [list $as $ps]]
     }
     return $result

@@ -47,6 +47,20 @@ test runs-make {every ngspice process that make would start for the views is a r
         [llength [lsearch -all -glob $folders build/char/*]]
 } -match glob -result {1 [1-9]* [1-9]*}
 
+# make on a PATH that holds only sh, tclsh and make itself
+test runs-missing-tools {make names every missing tool of the README and starts nothing} -body {
+    set bin [file join [temporaryDirectory] bare_bin]
+    file delete -force $bin
+    file mkdir $bin
+    foreach tool {sh tclsh} {
+        file link -symbolic [file join $bin $tool] [auto_execok $tool]
+    }
+    set make [auto_execok make]
+    catch {exec env PATH=$bin $make -C $root -n all 2>@1} text
+    file delete -force $bin
+    list [regexp -inline -line {missing tools: .*} $text] [regexp -line {^(echo|cd|tclsh) } $text]
+} -result {{{missing tools: magic netgen ngspice openroad iverilog vvp klayout signoff.  Stop.}} 0}
+
 test runs-scripts {no script of ours starts ngspice itself; make does} -body {
     set found {}
     foreach path [concat [glob -directory [file join $root assign] *.tcl] [glob -directory [file join $root char] *.tcl] \

@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join [file dirname [file dirname $here]] assign assign.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $here section.tcl]
+source [file join $root char extraction.tcl]
 
 namespace eval extracted {
     # Deck position of each netlist; the bench measures variant k as xv<k>
@@ -110,6 +110,12 @@ proc extracted::read_netlist {path} {
     return [extracted::parse_netlist [ks::read_text $path "extracted netlist"] $path]
 }
 
+# Net of a node. The RC extraction splits a net into nodes named NET__PIECE.
+proc extracted::net_of {node} {
+    regsub {__.*$} $node {} net
+    return $net
+}
+
 # Source and drain area (um2) of every device terminal off the supply rails, where
 # junction leakage and capacitance sit
 proc extracted::junction_area {netlist} {
@@ -133,7 +139,7 @@ proc extracted::junction_area {netlist} {
             if {![string is double -strict $area] || $area < 0} {
                 error "netlist [dict get $netlist name]: a$terminal is '$area' in '$line'"
             }
-            if {[string toupper [lindex $words $position]] ni {VPWR VGND}} {
+            if {[string toupper [extracted::net_of [lindex $words $position]]] ni {VPWR VGND}} {
                 set total [expr {$total + $area}]
             }
         }
@@ -145,8 +151,8 @@ proc extracted::junction_area {netlist} {
     return $total
 }
 
-# Wiring capacitance (fF) of every Cw line on a net, either terminal. A net with no
-# Cw line is an error, since every drawn net has some wiring.
+# Wiring capacitance (fF) of every Cw line on a net, either terminal, over every node of
+# the net. A net with no Cw line is an error, since every drawn net has some wiring.
 proc extracted::wiring {netlist net} {
     set total 0.0
     set count 0
@@ -159,7 +165,7 @@ proc extracted::wiring {netlist net} {
         if {![string is double -strict $value] || $value < 0} {
             error "extracted netlist [dict get $netlist name]: $label is '$value', not a capacitance in F"
         }
-        if {[string equal -nocase $first $net] || [string equal -nocase $second $net]} {
+        if {[string equal -nocase [extracted::net_of $first] $net] || [string equal -nocase [extracted::net_of $second] $net]} {
             set total [expr {$total + $value * 1e15}]
             incr count
         }

@@ -131,7 +131,7 @@ proc ks::extraction_delay_cause {figures difference load} {
     set y_change [expr {$y_extracted - $y_schematic}]
     set stages "on $arc X falls [ks::extraction_shift $x_change] and Y follows X [ks::extraction_shift $y_change]"
     if {$difference > 0} {
-        return "The extracted cell is [format %.1f $difference]% slower because its netlist adds [format %.2f [dict get $extracted wiring_x]] fF of wiring capacitance on X and [format %.2f [dict get $extracted wiring_y]] fF on Y (next to the $load fF load), and $stages."
+        return "The extracted cell is [format %.1f $difference]% slower because its netlist adds the wires' resistance and [format %.2f [dict get $extracted wiring_x]] fF of wiring capacitance on X and [format %.2f [dict get $extracted wiring_y]] fF on Y (next to the $load fF load), and $stages."
     }
     return "The extracted cell is [format %.1f [expr {-$difference}]]% faster, $stages, and its devices have [format %.3f [dict get $extracted junction]] um2 of source and drain area off the supply rails against [format %.3f [dict get $schematic junction]] um2 at schematic level."
 }

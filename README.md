@@ -6,7 +6,7 @@ Today the library holds the template, the generator, the characteriser, `inv_1`,
 
 ## Tools
 
-The machine needs Magic 8.3 with the sky130A kit under `$PDK_ROOT`, netgen, ngspice, OpenROAD, Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib, GNU make, and `signoff`.
+The machine needs Magic 8.3 with the sky130A kit under `$PDK_ROOT`, netgen, ngspice, OpenROAD, Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib, GNU make, and `signoff`. `make` names any of them that it cannot find and stops before it starts anything.
 
 `signoff` is the project's sign-off command and is needed to test the library. We configure it in `signoff/keeperslice.toml`, which includes the locked limits in `signoff/keeperslice.limits.toml`. Its last line decides. Only a last line of `SIGNOFF PASS` means the library is signed off, and `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -35,7 +35,7 @@ make test     # builds the same, runs the tcltest unit tests, then signoff run s
 
 Each generated page names its run by the make target and a SHA-256 digest of its source files, never by a commit, so a clean rebuild gives the committed file byte for byte and signoff's rebuilt check can compare every one of them. After `make` on a clean clone, `git status` is clean.
 
-`make -jN` runs at most N simulations at once, because every ngspice process is a make target of its own, in its own folder under `build/` with one thread. The assigner is split into stages around its runs (the decks of both parts, then the decks of every surviving pair as a whole cell, then the choice), and so are the characteriser (base grid with probes, then the points the refined grid adds) and the studies. Each Magic run also works in its own folder under `build/work/`.
+Each ngspice, Magic, OpenROAD and `signoff` step prints one line as it starts, naming what it runs (for example `ngspice char xor2_1 ss_100C_1v60 first`, the cell, corner and pass of a characterisation run). `make -jN` runs at most N simulations at once, because every ngspice process is a make target of its own, in its own folder under `build/` with one thread. The assigner is split into stages around its runs (the decks of both parts, then the decks of every surviving pair as a whole cell, then the choice), and so are the characteriser (base grid with probes, then the points the refined grid adds) and the studies. Each Magic run also works in its own folder under `build/work/`.
 
 ## Layout
 
