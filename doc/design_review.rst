@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, DR28 from signoff's arcs check on dom_and2_1_mixed, and DR29 to DR31 from the first runs of the block flow.
+The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, DR28 from signoff's arcs check on dom_and2_1_mixed, DR29 to DR31 from the first runs of the block flow, DR32 to DR41 from running the central cells and the routed block again from a clean clone against independent ngspice decks, a reading of the layouts, a timing run of the block and a newcomer's build, and DR42 to DR45 from a reading of the plan's sections changed after that, with short ngspice runs on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,87 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - Margins of one site and one row, so the core origin stays at (4.60, 4.08) on the track grid; the flow stops if the core moved.
      - Every run of the block flow.
      - Fixed.
+   * - DR32
+     - charge_share opened the top device with a 0.03 ns edge. At the library's fastest input slew (0.01 ns) the droop at ss_100C_1v60 is 7.84, 8.06 and 8.38% (dom_ao21_1_fast, dom_ao21_1_mixed, dom_and2_1_mixed) against 7.24, 7.41 and 7.62% from the bench.
+     - medium
+     - The bench drives the opening input at the fastest slew of the Liberty index. The droop also depends on how long after the clock edge that input rises (at ss it peaks about 0.3 ns after the edge), so the bench sweeps the start and takes each cell's worst, which must lie inside the sweep (specification, section Dynamic margins).
+     - signoff's spec:charge_share row, and the charge_share figures of the margins page.
+     - Fixed. On the RC-extracted cells the worst droop at ss_100C_1v60 is 7.95, 8.17 and 8.86% of VDD (dom_ao21_1_fast, dom_ao21_1_mixed, dom_and2_1_mixed), each about 0.3 ns after the clock edge, against 7.61, 7.81 and 8.33% with the same edge 0.95 ns after it. tests/margins.test holds the bench's slew to the smallest of the index.
+   * - DR33
+     - min_supply left out xor2_1, while the margins page said that every drawn cell runs.
+     - medium
+     - min_supply runs every drawn cell with logic, static ones included, and the margins page fails when a drawn cell with logic has no figure.
+     - signoff's spec:min_supply row, and tests/margins.test.
+     - Fixed. xor2_1 gives no wrong output at any corner, temperature or supply of the row, and the page names the bench that leaves out a drawn cell it owes (tests/margins.test, margins-cells-static-missing and its neighbours).
+   * - DR34
+     - A leakage operating point with a nodeset on X alone falls to the X-low solution at ss in all nine CLK-high, function-false states (dom_ao21_1_fast at inputs 000 gave 4.83 pW instead of 2887 pW in an independent deck). At tt, dom_ao21_1_fast ``A1&A2&!B1&CLK`` was 7.90 pW against 8.17 pW from an independent deck and from the mixed cell, whose devices are the same in that state.
+     - high
+     - Each leakage state sets nodesets on X and Y at the levels that the function and a precharge give, and every solved node is checked. X and Y must lie within 10% of VDD of those levels and no node more than 5 mV outside the rails, or the run stops naming the cell, corner and state (specification, section Characterisation).
+     - tests/domino.test (check-states-case-deck-wrong-branch and check-states-case-deck-outside-rails on case decks, and the check-states cases just past each limit), and every characterisation run in CI.
+     - Fixed. Every leakage state of the Liberty at every corner passes the check. A case deck with the nodesets of the discharged branch solves there and is refused, as is one with Y pulled 10 uA below ground.
+   * - DR35
+     - In the all-ones sleep state with CLK high the block leaks 3.34 nW at tt, 94% of it in the 16 xor2_1 instances, through fast devices that switch only as B falls (MP2, MN4 and the B inverter's pfet). B is a domino output, so it falls only in precharge.
+     - high
+     - Only the devices that conduct on a B-rising arc stay fast, and the assigner's xor2_1_mixed takes the rest.
+     - The sleep study and the xor2_1 datasheet.
+     - Open. xor2_1 is still drawn with every B device fast, and its redraw and xor2_1_mixed are on the pending list.
+   * - DR36
+     - The discharged domino state is a floor. 24 cells at 8.17 pW give 0.196 nW at tt, above the 0.163 nW of the hd adder's own cells, so the choice of Vth alone cannot bring the datapath to the hd figure.
+     - medium
+     - The sleep study breaks the floor down by device. No fix is planned yet.
+     - The sleep study.
+     - Open. It waits for the sleep study.
+   * - DR37
+     - A CLK-high state with the function false is bistable. X that was discharged stays below 0.22 V for at least 2 ms when the inputs fall afterwards, so the leakage of that state depends on its history.
+     - low
+     - The Liberty figure is the X-high state that a precharge leaves. The datasheets say so, and the sleep study states the entry sequence (apply the vector in precharge, raise CLK, stop it there).
+     - The domino datasheets, and the sleep study.
+     - Partly addressed. Liberty gives the X-high state, which the solution check holds it to, and each domino datasheet says so. The entry sequence waits for the sleep study.
+   * - DR38
+     - The cell-table reader accepted a li1 wire that ran 11 um past a 1.38 um cell, and the GDS, MAG and LEF were written with it while the template-edge check passed.
+     - medium
+     - The table reader refuses any wire, gate contact or pin that lies outside the cell outline or inside its layer's edge keep-out.
+     - tests/table.test (cases 5 nm into each keep-out, exactly on it, and past the outline, at both edges, for wires, gate contacts and pins, and garbled coordinates).
+     - Fixed.
+   * - DR39
+     - Router met2 crosses the X wiring in 21 of 24 domino instances of the block, and no bench covers coupling into the dynamic node. In the tiled macro the carry and clock straps will run over cells too.
+     - medium
+     - The tiler keeps straps off X where the columns allow, and the largest coupling into any X from the macro's extraction is added to the charge-sharing bench as a falling aggressor.
+     - signoff's spec:charge_share row with the macro's coupling.
+     - Open. It waits for the tiled macro.
+   * - DR40
+     - The hd leakage figure of 0.262 nW at tt includes 26 port buffers, while the adder's own 42 cells leak 0.163 nW.
+     - medium
+     - The report gives the hd figure with and without the port buffers.
+     - The comparison report.
+     - Open. It waits for the hd adder and the report.
+   * - DR41
+     - The block's critical path was timed from an ideal clock port (1.119 ns at tt after OpenRCX), and a kit clkbuf_4 on CLK makes it 1.334 ns.
+     - medium
+     - Every critical-path figure of the block and the macro includes the clock buffer, buf_4 once it is drawn.
+     - The comparison report.
+     - Open. It waits for buf_4 and the report.
+   * - DR42
+     - Block operating points with CLK high had no nodesets and no state check. At tt, a = 0x18, b = 0x25, cin = 0 puts 7 of 8 carry X nodes low and gives 4.23 nW instead of 7.19 nW, and 11 of 12 random vectors land partly on the wrong branch.
+     - high
+     - Nodesets on every X and every domino Y from a logic evaluation of the vector, and each solved X and Y checked against it.
+     - The sleep study's block check, and the report's vector runs.
+     - Open. It waits for the sleep study and the report. The cells' own leakage states already have this check (DR34).
+   * - DR43
+     - The worst B-rising arc of xor2_1 (A = 0, Y rising) conducts through MP1, a high-Vth pfet gated by the steady A. Making it fast takes the arc from 182.8 to 170.8 ps at tt and from 260.6 to 238.9 ps at ss, so a rule that names only the switching devices measures its bound against a cell that already carries this loss.
+     - medium
+     - xor2_1 keeps fast every device that conducts on a B-rising arc (MN1, MN2, MP1, MP4 and MNB), and the assigner's variant within the 20% penalty is xor2_1_mixed.
+     - The xor2_1 redraw, and the sleep study.
+     - Open, with DR35.
+   * - DR44
+     - A rule that takes the fast cell wherever the mixed one saves no leakage in the sleep state always picks fast in the all-ones state, where both leak alike, while fast g and p cells add 3.3 to 6.0 nW at tt over random CLK-high vectors for one stage of delay on bit 0.
+     - medium
+     - The choice weighs every reported figure together and gives the delay gained beside the leakage cost.
+     - The sleep study, and the comparison report.
+     - Open. It waits for the sleep study.
+   * - DR45
+     - The 10%-of-VDD state check alone cannot catch the 3.4% error of DR34, because that state's function is true and its solution was right (X at -0.18 uV, Y at 1.80136 V). The cause is ngspice's default abstol of 1 pA against a 4.5 pA supply current, and with abstol at 1e-15 A the same deck gives 8.169 pW.
+     - medium
+     - Every leakage deck sets abstol at 1e-15 A, the expected X and Y come from the function, and no node may sit more than 5 mV outside the rails.
+     - tests/domino.test (domino-deck-leakage-levels, and the hand-written deck of domino-hand-deck), tests/assign.test (leakage-second-simulation), and dom_ao21_1_fast's Liberty entry against dom_ao21_1_mixed's.
+     - Fixed in the characteriser, the assigner, the NAND2 study and the xor2_1 topology deck. dom_ao21_1_fast ``A1&A2&!B1&CLK`` is now 8.17 pW at tt, within 0.5% of dom_ao21_1_mixed at every corner (tests/liberty.test, lib-fast-mixed-discharged, which fails on the Liberty before the fix). The assigner's decks set nodesets on X and Y at the precharged levels, but their solutions are not checked.

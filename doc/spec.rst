@@ -225,7 +225,7 @@ Every cell is judged at every corner. The fast corner at 100 C is where leakage 
 Characterisation
 ----------------
 
-Liberty is written for every corner above from our own ngspice runs on the netlist that ``signoff extract`` writes, with the kit's combined models. Each deck includes the files of its corner's section directly rather than through ``.lib``, which loads in a fraction of a second with the same results.
+Liberty is written for every corner above from our own ngspice runs on the netlist that ``signoff extract`` writes, with the kit's combined models. Every cell with transistors is extracted with wire resistance as well as capacitance (``parasitics = "rc"`` in the signoff configuration), which is what a user's block will see. tap_1 keeps the capacitance-only extraction, because Magic's resistance extraction can fail on a cell with no MOS device, and tap_1 has no arcs. Each deck includes the files of its corner's section directly rather than through ``.lib``, which loads in a fraction of a second with the same results.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,8 @@ Liberty is written for every corner above from our own ngspice runs on the netli
      - input charge over the edge divided by VDD, at the middle slew and the smallest load, the larger of rise and fall
    * - leakage
      - VDD times the VPWR current at a DC operating point, one ``leakage_power`` per input state, and their mean as ``cell_leakage_power``
+   * - leakage operating point
+     - solved with ``abstol`` at 1e-15 A, because ngspice's default of 1 pA is a fifth of a 4.5 pA supply current and left one state of dom_ao21_1_fast 3.4% low. Every solved node is then checked: each output within 10% of VDD of the level its function gives (and X of a domino cell, below), and no node more than 5 mV outside the rails. A run that fails the check stops, naming the cell, corner and state
    * - slew limit
      - 1.5 ns, the largest slew of the index, written as ``max_transition`` on every input pin and as ``default_max_transition``
    * - max_capacitance
@@ -283,7 +285,7 @@ A domino cell has its own form in Liberty and its own input sequence in our deck
    * - precharge arc
      - CLK falls from the operating point with CLK high and the function true, which has X low and Y high as its only solution
    * - leakage
-     - one ``leakage_power`` per input state in each clock phase (16 for dom_ao21_1). With CLK high and the function false, X can rest high or low at a DC operating point, so the deck starts every operating point from X high, the state that the cell holds after a precharge. A transient from the precharge does not serve, because an inner node can take a millisecond to settle (design review, DR28)
+     - one ``leakage_power`` per input state in each clock phase (16 for dom_ao21_1). With CLK high and the function false, X can rest high or low at a DC operating point, and a nodeset on X alone fell to X low in all nine such states at ss. So each state sets nodesets on X and Y at the levels that the function and a precharge give (X high and Y low, except X low and Y high where CLK is high and the function true), and the check above holds X to the same level. The figure of a CLK-high, function-false state is therefore the X-high state that a precharge leaves. A transient from the precharge does not serve, because an inner node can take a millisecond to settle (design review, DR28)
    * - window of an arc
      - 0.5 ns past the input ramp plus 40 ps per fF of load. Against a run at ss with 2 ns and 60 ps per fF and steps of at most 0.5 ps, every delay and slew moved by at most 0.7 ps and every energy by less than 3%
    * - Verilog
@@ -323,7 +325,7 @@ These rows bind every domino cell after extraction. The stretch row is printed a
      - none (not binding)
      - every corner, at -40 C and 100 C
 
-Each row is measured by a bench of our own in ``benches/``, which signoff runs on the extracted cells at every corner and temperature of the row. Every bench prints each drawn cell's figure under its own name (for example ``fall_ps_dom_and2_1_mixed``) and the worst of them under the row's figure, which is what signoff judges.
+Each row is measured by a bench of our own in ``benches/``, which signoff runs on the extracted cells at every corner and temperature of the row. Every bench prints each drawn cell's figure under its own name (for example ``fall_ps_dom_and2_1_mixed``) and the worst of them under the row's figure, which is what signoff judges. The study page of the dynamic margins is not written when a bench leaves out a drawn cell that its row covers.
 
 .. list-table::
    :header-rows: 1
@@ -336,9 +338,9 @@ Each row is measured by a bench of our own in ``benches/``, which signoff runs o
    * - evaluate
      - X is precharged, CLK rises, and 1 ns later the last input of each single pull-down path rises with a 0.1 ns slew. B1 alone and the A1-A2 stack with either input last in dom_ao21_1, the A-B stack with either input last in dom_and2_1. The slowest path counts
    * - charge_share
-     - an evaluate with the bottom input of the stack high empties the inner node N1, the bottom input falls during the next precharge, and in the next evaluate the top input (A2, or A in dom_and2_1) rises alone. The droop is the lowest X after that edge
+     - an evaluate with the bottom input of the stack high empties the inner node N1, the bottom input falls during the next precharge, and in the next evaluate the top input (A2, or A in dom_and2_1) rises alone at the fastest slew of the Liberty index, 0.01 ns from 20% to 80% on a straight ramp as in section Characterisation. The droop is the lowest X after that edge. It depends on how long after the clock edge the top input rises, so the start is swept from 0.1 to 1 ns after CLK reaches VDD, and each cell's figure is its worst over the sweep, which must lie inside it or the bench gives no figure. The bench first used a 0.05 ns ramp (0.03 ns from 20% to 80%) 0.95 ns after the clock edge. At ss_100C_1v60 the fastest slew adds 0.6 to 0.7% of VDD of droop to that, and the sweep another 0.3 to 0.5% (design review, DR32)
    * - min_supply
-     - every cell in every input state, with inputs set at the start of a 2 ns precharge and a 5 ns evaluate after it. Y must be low at the end of the precharge and follow the Verilog function at the end of the evaluate. At 0.7 V and below it counts wrong outputs (12 at 0.5 V at ss_100C_1v60), so a count of 0 is not the bench missing them
+     - every drawn cell with logic, xor2_1 included (design review, DR33), in every input state, with inputs set at the start of a 2 ns precharge and a 5 ns evaluate after it. A domino cell's Y must be low at the end of the precharge, and every Y must follow the Verilog function at the end of the evaluate. At 0.7 V and below it counts wrong outputs (12 at 0.5 V at ss_100C_1v60), so a count of 0 is not the bench missing them. At ss_100C_1v60 the static cells still hold at 0.3 V, and at 0.1 V xor2_1 gives 4 wrong outputs
 
 Vth assignment
 --------------
@@ -418,3 +420,138 @@ Sign-off bars
 -------------
 
 signoff's own bars hold unchanged. Among them, a Liberty delay or slew must lie within 5% or 2 ps of ngspice, committed Liberty figures within 1% or 0.5 ps of rebuilt ones, and every cell within 15 um of a tap of the same well.
+
+Adding a cell
+-------------
+
+A cell is described by one table in ``cells/``. Adding one takes six steps. The first is the table itself, and once the other five are done, ``make`` builds every view of the cell. We take dom_or2_1_mixed as the example. The Vth assigner writes its table from ``cells/dom_or2_1_fast.tcl``, which holds the cell's devices and groups but no gate contacts, wires or pins yet, so the cell is pending and not drawn.
+
+#. Draw the cell in its table. A static cell or a fast domino cell has a table of its own, ``cells/NAME.tcl``, with the keys below. A mixed cell is drawn in its fast table instead, because the assigner copies every key of the fast table into the mixed one and changes only the name and the models of the groups it moves. The gates, wires and pins must then fit both placements, which differ where a Vth change adds diffusion between two gates. For dom_or2_1 we add ``gates``, ``wires`` and ``pins`` to ``cells/dom_or2_1_fast.tcl``, and the next ``make`` writes them into ``cells/dom_or2_1_mixed.tcl``.
+
+#. Add the cell to ``CELLS`` in the Makefile. Every cell in this list gets its GDS, LEF, extracted netlist, characterisation runs, Liberty, Verilog model and datasheet, and the block flow reads its LEF. The unit tests of the block flow take the same list from make. ::
+
+      CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed xor2_1 dom_or2_1_mixed
+
+#. Write the schematic by hand in ``schematics/dom_or2_1_mixed.spice``. signoff's LVS compares the extracted layout with it, and ``make`` stops at the extraction while it is missing. Its models are those of the mixed table, so it has to follow the assigner whenever that picks others. ::
+
+      * dom_or2_1_mixed: footed domino OR2, Y = (A | B) & CLK
+      .subckt dom_or2_1_mixed A B CLK Y VGND VPWR
+      * precharge and keeper on the dynamic node X
+      XMPRE X CLK VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+      XMKEEP X Y VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+      * footer and the two pull-down devices in parallel
+      XMFOOT NF CLK VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.15
+      XMA X A NF VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+      XMB X B NF VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+      * output inverter, skewed high, its pfet at the high Vth
+      XMPO Y X VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15
+      XMNO Y X VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+      .ends
+
+#. Name the cell in ``signoff/keeperslice.toml``, in ``cells`` of ``[library]``. A domino cell also gets a ``[[cell]]`` table with its precharge phase, from which signoff takes its inputs to be monotonic while CLK is high. ::
+
+      [library]
+      cells = ["inv_1", "tap_1", "dom_ao21_1_fast", "dom_ao21_1_mixed", "dom_and2_1_mixed", "xor2_1", "dom_or2_1_mixed"]
+
+      [[cell]]
+      name = "dom_or2_1_mixed"
+      precharge = "!CLK"
+
+#. Add the cell to the benches in ``benches/`` that owe it a run. min_supply owes one to every cell with a function, keeper_hold and evaluate to every domino cell, and charge_share to every domino cell with a node that only pull-down devices reach. dom_or2_1 has no such node, because A and B both pull X down to NF, which the footer also reaches. Each bench gets the instances and their measurements, prints the cell's own figure under its name, and takes that figure into the worst (or the total) that its row reads, as described in section Dynamic margins. In ``benches/evaluate.sp`` the two single paths of dom_or2_1 are the two instances below, and the other lines go inside ``.control``, with ``$&or2_ps`` added to ``compose every``. ::
+
+      xoa last low clk yoa vgnd vpwr dom_or2_1_mixed
+      xob low last clk yob vgnd vpwr dom_or2_1_mixed
+
+      meas tran oa trig v(last) val=$&half rise=1 targ v(xoa.x) val=$&tenth fall=1
+      meas tran ob trig v(last) val=$&half rise=1 targ v(xob.x) val=$&tenth fall=1
+      compose or2 values $&oa $&ob
+      let or2_ps = 1e12 * vecmax(or2)
+      echo fall_ps_dom_or2_1_mixed = $&or2_ps
+
+#. Delete the row ``plan:cell:dom_or2_1_mixed`` from ``signoff/pending``. It is one of the project's own rows there, which lists the cell as planned but not drawn. A new cell that is planned but not drawn yet gets such a row, with its reason.
+
+A static cell, such as a nand2, takes the same steps without the ``[[cell]]`` table, and only min_supply owes it a run.
+
+The cell table
+~~~~~~~~~~~~~~
+
+A table is a Tcl script that returns one dict, and the generator reads it in a safe interpreter, so a table can only give values. Between them, the tables of dom_ao21_1_fast, inv_1 and tap_1 use every key below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - key
+     - meaning
+   * - ``name``
+     - the cell's name, which is also the file's
+   * - ``kind``
+     - ``domino``, ``static``, ``tap``, ``tie`` or ``fill``. A domino cell needs ``parts``, ``clock_pins`` and ``precharge``. A tap cell gets the tap implants and LEF class CORE WELLTAP and no body labels. No tie or fill cell exists yet
+   * - ``nearest``
+     - optional. The sky130_fd_sc_hd cell that the datasheet compares the size with, and for a static cell also the leakage
+   * - ``ports``
+     - every port, in the order in which the layout numbers them. VGND and VPWR are the rails, and every other port needs a pin
+   * - ``directions``
+     - ``input`` or ``output`` for a port, as the LEF gives it. A port that is not named is an input
+   * - ``function``
+     - each output with its expression in pin names, ``!``, ``&``, ``|``, ``^`` and parentheses, for example ``Y ((A1&A2)|B1)&CLK``. The ports it names are the outputs, and the other signal ports are inputs. Liberty and the Verilog models take the function from here, and the characteriser and the assigner take their arcs from it
+   * - ``clock_pins``
+     - domino cells: the clock pins, which Liberty marks as clocks
+   * - ``precharge``
+     - domino cells: ``!CLK`` for one of the clock pins, the phase in which X is precharged
+   * - ``charge_share``
+     - optional, domino cells: the charge-sharing sequence that the assigner and the sizing study judge against charge_share. ``prepare`` gives the inputs that are high in the evaluate that discharges the inner node, and ``share`` the input that then rises alone, for example ``prepare {A1 1} share {A2 1}``
+   * - ``sites``
+     - the cell's width in whole sites
+   * - ``devices``
+     - each device by its name, with the keys in the next table
+   * - ``groups``
+     - each diffusion group by its name, with the keys in the table after that. The devices of a group share one model, so a group has one Vth
+   * - ``parts``
+     - domino cells: ``dynamic`` and ``inverter``, the devices of the dynamic stage and of the output inverter. Every device is in exactly one of them, and no group spans both. The assigner chooses the Vth of each part's groups
+   * - ``gates``
+     - each net with a poly contact at ``{x y}`` or ``{x y tall}``, fed by a horizontal poly bar from the nearest gate of that net. A wide contact, the default, has its poly and li1 overlaps left and right and must sit where a gate of that net runs. A tall one has them above and below and may sit past the ends of the gates, and the nearest gate then runs on to it
+   * - ``wires``
+     - each net with a list of rectangles ``{layer x1 y1 x2 y2}`` on li1, poly, mcon, met1, via1 or met2
+   * - ``pins``
+     - each signal port with the centre ``{x y}`` of its li1 pin, on the pin grid of section Template
+   * - ``taps``
+     - tap cells: ``ptap`` and ``ntap``, each with its rectangle ``{x1 y1 x2 y2}``, drawn with its contact and strapped to its rail
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - device key
+     - meaning
+   * - ``role``
+     - ``precharge``, ``footer``, ``pulldown``, ``keeper``, ``out_p``, ``out_n``, or ``free`` in a static cell. The characteriser takes the dynamic node as the drain of the precharge device, the sizing study sweeps widths by role, and the margins page looks for inner stack nodes among the pull-down devices
+   * - ``d``, ``g``, ``s``, ``b``
+     - the nets of the drain, gate, source and body
+   * - ``w``, ``l``
+     - width and length, within section Devices, with W on the 5 nm grid
+   * - ``nf``
+     - optional. The number of fingers, 1 unless given
+   * - ``device``
+     - the model, one of the five in section Devices
+   * - ``group``
+     - the diffusion group that holds the device
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - group key
+     - meaning
+   * - ``x``
+     - the centre x of the group's left contact column. A group has exactly one of ``x`` and ``after``
+   * - ``after``
+     - the group that this one abuts, sharing that group's last contact column
+   * - ``gap``
+     - optional, with ``after``: the diffusion between the last gate of that group and the first gate of this one, at least 0.29 (a plain contact column). It is used where it is longer than the Vth spacing
+   * - ``y``
+     - optional. The diffusion top of an n group or the bottom of a p group, where it is not the template's
+   * - ``left``
+     - optional, in a group with ``x``: the net of its left contact column. Without it the net is the first device's terminal that the next device does not share, or the source of a device alone in its group
+   * - ``order``
+     - the group's devices from left to right

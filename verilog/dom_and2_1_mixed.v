@@ -10,9 +10,9 @@ module dom_and2_1_mixed (A, B, CLK, Y);
     assign Y = A & B & CLK;
 
     specify
-        (A => Y) = (0.1163, 0.1163);
-        (B => Y) = (0.1187, 0.1187);
-        (CLK => Y) = (0.1168, 0.2689);
+        (A => Y) = (0.1242, 0.1242);
+        (B => Y) = (0.1276, 0.1276);
+        (CLK => Y) = (0.1270, 0.2796);
     endspecify
 endmodule
 `endcelldefine

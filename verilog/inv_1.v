@@ -8,7 +8,7 @@ module inv_1 (A, Y);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.0831, 0.0491);
+        (A => Y) = (0.0874, 0.0522);
     endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,8 @@ module xor2_1 (A, B, Y);
     assign Y = A ^ B;
 
     specify
-        (A => Y) = (0.1957, 0.1529);
-        (B => Y) = (0.1809, 0.1273);
+        (A => Y) = (0.2150, 0.1648);
+        (B => Y) = (0.1988, 0.1381);
     endspecify
 endmodule
 `endcelldefine
