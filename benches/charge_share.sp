@@ -28,7 +28,7 @@ xa top bottom clk ya vgnd vpwr dom_and2_1_mixed
 
 .control
 * The droop depends on when the top input rises after CLK: at ss it peaks about 0.3 ns
-* after the clock edge and is 0.3 to 0.4% of VDD less by 5 ns. So the start is swept, and
+* after the clock edge and is 0.3 to 0.5% of VDD less by 5 ns. So the start is swept, and
 * each cell's worst must fall inside the sweep, or the bench prints no row figure.
 * Steps of at most 1 ps put 16 of them on the top input's ramp. Against steps of at most
 * 0.1 ps every droop moved by less than 0.01% of VDD.

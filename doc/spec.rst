@@ -338,7 +338,7 @@ Each row is measured by a bench of our own in ``benches/``, which signoff runs o
    * - evaluate
      - X is precharged, CLK rises, and 1 ns later the last input of each single pull-down path rises with a 0.1 ns slew. B1 alone and the A1-A2 stack with either input last in dom_ao21_1, the A-B stack with either input last in dom_and2_1. The slowest path counts
    * - charge_share
-     - an evaluate with the bottom input of the stack high empties the inner node N1, the bottom input falls during the next precharge, and in the next evaluate the top input (A2, or A in dom_and2_1) rises alone at the fastest slew of the Liberty index, 0.01 ns from 20% to 80% on a straight ramp as in section Characterisation. The droop is the lowest X after that edge. It depends on how long after the clock edge the top input rises, so the start is swept from 0.1 to 1 ns after CLK reaches VDD, and each cell's figure is its worst over the sweep, which must lie inside it or the bench gives no figure. The bench first used a 0.05 ns ramp (0.03 ns from 20% to 80%) 0.95 ns after the clock edge. At ss_100C_1v60 the fastest slew adds 0.6 to 0.7% of VDD of droop to that, and the sweep another 0.3 to 0.5% (design review, DR32)
+     - an evaluate with the bottom input of the stack high empties the inner node N1, the bottom input falls during the next precharge, and in the next evaluate the top input (A2, or A in dom_and2_1) rises alone at the fastest slew of the Liberty index, 0.01 ns from 20% to 80% on a straight ramp as in section Characterisation. The droop is the lowest X after that edge. It depends on how long after the clock edge the top input rises, so the start is swept from 0.1 to 1 ns after CLK starts to rise, and each cell's figure is its worst over the sweep, which must lie inside it or the bench gives no figure. The bench first used a 0.05 ns ramp (0.03 ns from 20% to 80%) 0.95 ns after the clock edge. At ss_100C_1v60 the fastest slew adds 0.6 to 0.7% of VDD of droop to that, and the sweep another 0.3 to 0.5% (design review, DR32)
    * - min_supply
      - every drawn cell with logic, xor2_1 included (design review, DR33), in every input state, with inputs set at the start of a 2 ns precharge and a 5 ns evaluate after it. A domino cell's Y must be low at the end of the precharge, and every Y must follow the Verilog function at the end of the evaluate. At 0.7 V and below it counts wrong outputs (12 at 0.5 V at ss_100C_1v60), so a count of 0 is not the bench missing them. At ss_100C_1v60 the static cells still hold at 0.3 V, and at 0.1 V xor2_1 gives 4 wrong outputs
 
