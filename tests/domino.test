@@ -452,7 +452,7 @@ test domino-verilog-two-tables {a timing group with two rise tables fails} -body
 
 # One state of the extracted-form case netlist at ss, solved by ngspice with the nodesets
 # that the including deck gives
-proc solve_case {body x y} {
+proc solve_case {x y {pull 0}} {
     set vdd 1.6
     set work [file join [temporaryDirectory] opcheck]
     file delete -force $work
@@ -461,8 +461,8 @@ proc solve_case {body x y} {
     ks::write_text [file join $work deck.sp] [join [list "* one leakage state" \
         {*}[ks::model_lines $::env(PDK_ROOT) ss] ".temp 100" ".option gmin=1e-15" \
         ".include [file join $::cases extracted_dom_ao21_1_fast.spice]" \
-        ".param vdd=$vdd ks_x=$x ks_y=$y level_a1=0 level_a2=0 level_b1=0 level_clk=$vdd" \
-        ".include [file join $::cases $body]" ".end"] \n]
+        ".param vdd=$vdd ks_x=$x ks_y=$y level_a1=0 level_a2=0 level_b1=0 level_clk=$vdd pull=$pull" \
+        ".include [file join $::cases opcheck_dom_ao21.sp]" ".end"] \n]
     ngspice_output $work
     set records [ks::read_log [file join $work out.txt]]
     file delete -force $work
@@ -470,15 +470,15 @@ proc solve_case {body x y} {
 }
 
 test check-states-case-deck {the case deck solved from the precharged levels passes the check} -body {
-    ks::check_states [solve_case opcheck_dom_ao21.sp 1.6 0] $one_state $table $slow
+    ks::check_states [solve_case 1.6 0] $one_state $table $slow
 } -result 1
 
 test check-states-case-deck-wrong-branch {the same deck with nodesets at X low and Y high solves on the discharged branch, which the check refuses} -body {
-    outcome {ks::check_states [solve_case opcheck_dom_ao21.sp 0 1.6] $one_state $table $slow}
+    outcome {ks::check_states [solve_case 0 1.6] $one_state $table $slow}
 } -match glob -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: xdut.x solved at * V, not within 0.16 V of 1.6 V}
 
 test check-states-case-deck-outside-rails {Y pulled below ground by a current source fails on the rail margin} -body {
-    outcome {ks::check_states [solve_case opcheck_dom_ao21_pulled.sp 1.6 0] $one_state $table $slow}
+    outcome {ks::check_states [solve_case 1.6 0 10u] $one_state $table $slow}
 } -match glob -result {dom_ao21_1_fast at ss_100C_1v60, leakage state A1=0 A2=0 B1=0 CLK=1: y solved at -* V, more than 0.005 V outside the rails}
 
 finish

@@ -1,5 +1,6 @@
 * dom_ao21_1_fast in one leakage state, with nodesets from the parameters ks_x and ks_y
-* (the including deck gives vdd, the inputs' levels a1 a2 b1 clk, and both nodesets)
+* (the including deck gives vdd, the inputs' levels, both nodesets and a current pull
+* drawn out of Y, which holds Y below ground while the output nfet is on)
 xdut a1 a2 b1 clk y vgnd vpwr dom_ao21_1_fast
 .nodeset v(xdut.x)={ks_x} v(y)={ks_y}
 v_vgnd vgnd 0 0
@@ -9,6 +10,7 @@ v_a2 a2 0 {level_a2}
 v_b1 b1 0 {level_b1}
 v_clk clk 0 {level_clk}
 c_y y 0 1f
+i_pull y 0 {pull}
 .control
 echo KS start
 option abstol=1e-15
