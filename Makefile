@@ -16,11 +16,14 @@ $(error missing tools: $(strip $(MISSING)))
 endif
 endif
 
-CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed xor2_1
+CELLS := inv_1 tap_1 dom_ao21_1_fast dom_ao21_1_mixed dom_and2_1_mixed xor2_1 xor2_1_mixed
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_100C_1v95
 TYPICAL := tt_025C_1v80
 PROBES := probe_vth probe_vth_lvtn9 probe_vth_lvtn3b
 ASSIGNED := dom_and2_1 dom_or2_1 dom_ao21_1
+# static cells that a domino output drives, and the decks their part variants are dealt into
+STATIC := xor2_1
+STATIC_DECKS := 0 1 2 3 4 5 6 7
 SIZED := dom_and2_1_fast dom_or2_1_fast dom_ao21_1_fast
 EXTRACTED := dom_ao21_1
 RUNS := score slow hot
@@ -33,6 +36,7 @@ DECKS := char/corners.tcl char/plan.tcl char/deck.tcl char/measure.tcl gen/table
 CHAR := char/characterise.tcl char/grid.tcl $(DECKS)
 BENCHES := $(DECKS) gen/diffusion.tcl assign/netlist.tcl assign/bench.tcl assign/score.tcl assign/prune.tcl assign/params.tcl
 ASSIGN := $(BENCHES) assign/assign.tcl assign/study.tcl
+STATIC_ASSIGN := $(BENCHES) assign/assign.tcl char/switch.tcl assign/static.tcl assign/static_study.tcl
 NAND2 := $(BENCHES) assign/nand2.tcl assign/study.tcl study/nand2/nand2.tcl
 SIZING := $(BENCHES) $(wildcard study/sizing/*.tcl) $(SIZED:%=cells/%.tcl)
 EXTRACTION := $(BENCHES) assign/assign.tcl $(wildcard study/extracted/*.tcl) char/extraction.tcl
@@ -48,8 +52,8 @@ LIBS := $(CORNERS:%=build/lib/keeperslice__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 PNGS := $(CELLS:%=build/datasheets/%.png)
-MIXED := $(ASSIGNED:%=build/assign/%_mixed.tcl)
-STUDIES := $(ASSIGNED:%=build/assign/vth_%.md) build/assign/nand2.md
+MIXED := $(ASSIGNED:%=build/assign/%_mixed.tcl) $(STATIC:%=build/assign/%_mixed.tcl)
+STUDIES := $(ASSIGNED:%=build/assign/vth_%.md) $(STATIC:%=build/assign/vth_%.md) build/assign/nand2.md
 SIZING_PAGE := build/study/sizing.md
 MARGINS_PAGE := build/study/margins.md
 BLOCK_PAGE := build/block/block.md
@@ -103,6 +107,9 @@ CHAR_RUNS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach pass,
 ASSIGN_RUNS := $(foreach cell,$(ASSIGNED),$(foreach part,dynamic inverter cell,$(RUNS:%=build/assign/$(cell)_fast/$(part)_%/ngspice.txt)))
 SIZING_RUNS := $(foreach cell,$(SIZED),$(RUNS:%=build/study/sizing/$(cell)/%/ngspice.txt))
 EXTRACTED_RUNS := $(EXTRACTED:%=build/study/extracted/%/ngspice.txt)
+STATIC_PART_RUNS := $(foreach cell,$(STATIC),$(STATIC_DECKS:%=build/assign/$(cell)/part_%/ngspice.txt))
+STATIC_CELL_RUNS := $(foreach cell,$(STATIC),build/assign/$(cell)/cell_score/ngspice.txt build/assign/$(cell)/cell_slow/ngspice.txt)
+ASSIGN_RUNS += $(STATIC_PART_RUNS) $(STATIC_CELL_RUNS)
 NGSPICE_RUNS := $(CHAR_RUNS) $(ASSIGN_RUNS) $(SIZING_RUNS) $(EXTRACTED_RUNS) $(XOR2_RUNS) build/assign/nand2/ngspice.txt
 
 $(NGSPICE_RUNS): %/ngspice.txt: %/deck.sp
@@ -180,7 +187,13 @@ BASE_OF = $(patsubst %_fast,%,$(patsubst %_mixed,%,$(1)))
 $(DRAWN_DOMINO:%=build/datasheets/%.md): build/datasheets/%.md: $(LIBS) build/lef/%.lef cells/%.tcl $(DATASHEET) \
 		build/datasheets/%.png build/study/extracted/$$(call BASE_OF,$$*)/results.tcl
 	KS_INPUTS='$(sources) $(LIBS) build/lef/$*.lef $(filter build/study/extracted/%,$^)' \
-		tclsh char/datasheet.tcl $* $@ $*.png $(filter build/study/extracted/%,$^)
+		tclsh char/datasheet.tcl $* $@ $*.png -extraction $(filter build/study/extracted/%,$^)
+
+# A static cell that a domino output drives also gives its falling arcs from its assigner run
+$(STATIC:%=build/datasheets/%.md): build/datasheets/%.md: $(LIBS) build/lef/%.lef cells/%.tcl $(DATASHEET) \
+		build/datasheets/%.png build/assign/vth_%.md
+	KS_INPUTS='$(sources) $(LIBS) build/lef/$*.lef build/assign/$*/summary.tcl' \
+		tclsh char/datasheet.tcl $* $@ $*.png -falling build/assign/$*/summary.tcl
 
 # The assigner: the decks of both parts, then the decks of every surviving pair as a
 # whole cell, then the choice, which writes the mixed table and its study page
@@ -192,6 +205,18 @@ $(RUNS:%=build/assign/\%_fast/cell_%/deck.sp): $(foreach part,dynamic inverter,$
 
 build/assign/%_mixed.tcl build/assign/vth_%.md: $(RUNS:%=build/assign/\%_fast/cell_%/ngspice.txt) cells/%_fast.tcl $(ASSIGN)
 	KS_INPUTS='$(sources)' tclsh assign/assign.tcl choose $*_fast build/assign/$*_mixed.tcl build/assign/vth_$*.md
+
+# The static assigner: every part variant dealt round the part decks, then the whole
+# cells, then the choice
+$(foreach cell,$(STATIC),$(STATIC_DECKS:%=build/assign/$(cell)/part_%/deck.sp)) &: $(STATIC:%=cells/%.tcl) $(STATIC_ASSIGN)
+	$(foreach cell,$(STATIC),tclsh assign/static.tcl part-decks $(cell) $(words $(STATIC_DECKS)) &&) true
+
+$(foreach cell,$(STATIC),build/assign/$(cell)/cell_score/deck.sp build/assign/$(cell)/cell_slow/deck.sp) &: $(STATIC_PART_RUNS) $(STATIC:%=cells/%.tcl) $(STATIC_ASSIGN)
+	$(foreach cell,$(STATIC),tclsh assign/static.tcl cell-decks $(cell) $(words $(STATIC_DECKS)) &&) true
+
+$(STATIC:%=build/assign/%_mixed.tcl) $(STATIC:%=build/assign/vth_%.md) &: $(STATIC_CELL_RUNS) $(STATIC_PART_RUNS) $(STATIC:%=cells/%.tcl) $(STATIC_ASSIGN)
+	$(foreach cell,$(STATIC),KS_INPUTS='$(sources)' tclsh assign/static.tcl choose $(cell) $(words $(STATIC_DECKS)) \
+		build/assign/$(cell)_mixed.tcl build/assign/vth_$(cell).md &&) true
 
 build/assign/nand2/deck.sp: $(NAND2)
 	tclsh assign/nand2.tcl deck

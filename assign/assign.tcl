@@ -249,32 +249,6 @@ proc ks::assign {root cell table_out study_out} {
     return $summary
 }
 
-# A table in the layout of the hand-written ones
-proc ks::write_table {path table first_line} {
-    set blocks {devices groups parts}
-    set lines [list $first_line "dict create \\"]
-    set keys [dict keys $table]
-    foreach key $keys {
-        set value [dict get $table $key]
-        if {$key in {gates wires pins} && [dict size $value] == 0} continue
-        if {$key in $blocks} {
-            lappend lines "    $key \{"
-            dict for {name entry} $value {
-                if {$key eq "devices"} {
-                    set entry [dict remove $entry type]
-                }
-                lappend lines "        [format %-6s $name] \{$entry\}"
-            }
-            lappend lines "    \} \\"
-        } else {
-            lappend lines "    $key [list $value] \\"
-        }
-    }
-    set last [lindex $lines end]
-    lset lines end [string range $last 0 end-2]
-    ks::write_text $path [join $lines \n]
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set usage "usage: tclsh assign/assign.tcl part-decks CELL | cell-decks CELL | choose CELL TABLE_OUT STUDY_OUT"
     set command [lindex $argv 0]

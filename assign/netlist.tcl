@@ -86,3 +86,29 @@ proc ks::variant_code {assignment} {
     }
     return $code
 }
+
+# A table in the layout of the hand-written ones
+proc ks::write_table {path table first_line} {
+    set blocks {devices groups parts}
+    set lines [list $first_line "dict create \\"]
+    set keys [dict keys $table]
+    foreach key $keys {
+        set value [dict get $table $key]
+        if {$key in {gates wires pins} && [dict size $value] == 0} continue
+        if {$key in $blocks} {
+            lappend lines "    $key \{"
+            dict for {name entry} $value {
+                if {$key eq "devices"} {
+                    set entry [dict remove $entry type]
+                }
+                lappend lines "        [format %-6s $name] \{$entry\}"
+            }
+            lappend lines "    \} \\"
+        } else {
+            lappend lines "    $key [list $value] \\"
+        }
+    }
+    set last [lindex $lines end]
+    lset lines end [string range $last 0 end-2]
+    ks::write_text $path [join $lines \n]
+}

@@ -1,6 +1,7 @@
 # Assigner settings: corners, edges, loads and bounds that are not spec rows
 dict create \
     penalty_percent   20 \
+    leakage_tie_percent 0.1 \
     precharge_bound_ns 1.0 \
     load_ff           5 \
     slew_ns           0.1 \

@@ -14,6 +14,7 @@ xm a b c clk ym vgnd vpwr dom_ao21_1_mixed
 xa a b clk ya vgnd vpwr dom_and2_1_mixed
 xi a yi vgnd vpwr inv_1
 xx a b yx vgnd vpwr xor2_1
+xxm a b yxm vgnd vpwr xor2_1_mixed
 
 .control
 let fast_errors = 0
@@ -21,6 +22,7 @@ let mixed_errors = 0
 let and2_errors = 0
 let inv_errors = 0
 let xor_errors = 0
+let xor_mixed_errors = 0
 let runs = 0
 let code = 0
 while code < 8
@@ -47,11 +49,13 @@ while code < 8
     meas tran and2_post find v(ya) at=6.9n
     meas tran inv_post find v(yi) at=6.9n
     meas tran xor_post find v(yx) at=6.9n
+    meas tran xor_mixed_post find v(yxm) at=6.9n
     let fast_errors = fast_errors + (fast_pre gt half) + abs((fast_post gt half) - ao21)
     let mixed_errors = mixed_errors + (mixed_pre gt half) + abs((mixed_post gt half) - ao21)
     let and2_errors = and2_errors + (and2_pre gt half) + abs((and2_post gt half) - bit_a * bit_b)
     let inv_errors = inv_errors + abs((inv_post gt half) - (1 - bit_a))
     let xor_errors = xor_errors + abs((xor_post gt half) - (bit_a + bit_b - 2 * bit_a * bit_b))
+    let xor_mixed_errors = xor_mixed_errors + abs((xor_mixed_post gt half) - (bit_a + bit_b - 2 * bit_a * bit_b))
     let runs = runs + 1
     let code = code + 1
 end
@@ -63,7 +67,8 @@ if runs = 8
     echo errors_dom_and2_1_mixed = $&and2_errors
     echo errors_inv_1 = $&inv_errors
     echo errors_xor2_1 = $&xor_errors
-    let total = fast_errors + mixed_errors + and2_errors + inv_errors + xor_errors
+    echo errors_xor2_1_mixed = $&xor_mixed_errors
+    let total = fast_errors + mixed_errors + and2_errors + inv_errors + xor_errors + xor_mixed_errors
     echo errors = $&total
 else
     echo min_supply: only $&runs of 8 input states ran

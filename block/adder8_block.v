@@ -45,23 +45,23 @@ module adder8_block (CLK, a, b, cin, sum, cout, cout_n);
     dom_ao21_1_fast carry7 (.A1(p[7]), .A2(c[7]), .B1(g[7]), .CLK(CLK), .Y(cout));
 
     // half sums
-    xor2_1 h0 (.A(a[0]), .B(b[0]), .Y(h[0]));
-    xor2_1 h1 (.A(a[1]), .B(b[1]), .Y(h[1]));
-    xor2_1 h2 (.A(a[2]), .B(b[2]), .Y(h[2]));
-    xor2_1 h3 (.A(a[3]), .B(b[3]), .Y(h[3]));
-    xor2_1 h4 (.A(a[4]), .B(b[4]), .Y(h[4]));
-    xor2_1 h5 (.A(a[5]), .B(b[5]), .Y(h[5]));
-    xor2_1 h6 (.A(a[6]), .B(b[6]), .Y(h[6]));
-    xor2_1 h7 (.A(a[7]), .B(b[7]), .Y(h[7]));
+    xor2_1_mixed h0 (.A(a[0]), .B(b[0]), .Y(h[0]));
+    xor2_1_mixed h1 (.A(a[1]), .B(b[1]), .Y(h[1]));
+    xor2_1_mixed h2 (.A(a[2]), .B(b[2]), .Y(h[2]));
+    xor2_1_mixed h3 (.A(a[3]), .B(b[3]), .Y(h[3]));
+    xor2_1_mixed h4 (.A(a[4]), .B(b[4]), .Y(h[4]));
+    xor2_1_mixed h5 (.A(a[5]), .B(b[5]), .Y(h[5]));
+    xor2_1_mixed h6 (.A(a[6]), .B(b[6]), .Y(h[6]));
+    xor2_1_mixed h7 (.A(a[7]), .B(b[7]), .Y(h[7]));
 
-    // sums
-    xor2_1 s0 (.A(h[0]), .B(cin), .Y(sum[0]));
-    xor2_1 s1 (.A(h[1]), .B(c[1]), .Y(sum[1]));
-    xor2_1 s2 (.A(h[2]), .B(c[2]), .Y(sum[2]));
-    xor2_1 s3 (.A(h[3]), .B(c[3]), .Y(sum[3]));
-    xor2_1 s4 (.A(h[4]), .B(c[4]), .Y(sum[4]));
-    xor2_1 s5 (.A(h[5]), .B(c[5]), .Y(sum[5]));
-    xor2_1 s6 (.A(h[6]), .B(c[6]), .Y(sum[6]));
+    // sums; only s7 ends the carry chain, so only it takes the fast xor2_1
+    xor2_1_mixed s0 (.A(h[0]), .B(cin), .Y(sum[0]));
+    xor2_1_mixed s1 (.A(h[1]), .B(c[1]), .Y(sum[1]));
+    xor2_1_mixed s2 (.A(h[2]), .B(c[2]), .Y(sum[2]));
+    xor2_1_mixed s3 (.A(h[3]), .B(c[3]), .Y(sum[3]));
+    xor2_1_mixed s4 (.A(h[4]), .B(c[4]), .Y(sum[4]));
+    xor2_1_mixed s5 (.A(h[5]), .B(c[5]), .Y(sum[5]));
+    xor2_1_mixed s6 (.A(h[6]), .B(c[6]), .Y(sum[6]));
     xor2_1 s7 (.A(h[7]), .B(c[7]), .Y(sum[7]));
 
     inv_1 cout_inv (.A(cout), .Y(cout_n));

@@ -47,6 +47,42 @@ proc block::read_netlist {path} {
 }
 
 # SIZE of a macro or site in its LEF file, as {width height}
+# Instances of one master with their pin connections, as {name {pin net ...}}
+proc block::connections {path master} {
+    set text [ks::read_text $path netlist]
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all -line {//.*$} $text "" text
+    set found {}
+    foreach {match name body} [regexp -all -inline "(?:^|\\s)$master\\s+(\\S+)\\s*\\((\[^;\]*)\\)\\s*;" $text] {
+        set pins {}
+        foreach {pair pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^()]*?)\s*\)} $body] {
+            lappend pins $pin $net
+        }
+        lappend found $name $pins
+    }
+    return $found
+}
+
+# Which XOR instances are fast and which mixed, with the net on each one's B
+proc block::xor_lines {netlist} {
+    set fast [block::connections $netlist xor2_1]
+    set mixed [block::connections $netlist xor2_1_mixed]
+    if {[dict size $fast] == 0 && [dict size $mixed] == 0} {
+        return {}
+    }
+    set lines [list "## XOR instances" ""]
+    lappend lines "xor2_1 is fast on its B-rising arcs, and xor2_1_mixed is the assigner's variant, which leaks less in the sleep states and is slower on those arcs by up to the penalty. The carry ripples to the last sum, so the netlist gives the fast cell only to the XOR whose B is the last carry." ""
+    set rows {}
+    foreach {cell instances} [list xor2_1 $fast xor2_1_mixed $mixed] {
+        if {[dict size $instances] == 0} continue
+        set names [lsort -dictionary [dict keys $instances]]
+        set nets [lsort -unique [lmap name $names {dict get $instances $name B}]]
+        lappend rows [list $cell [llength $names] [join $names {, }] [join $nets {, }]]
+    }
+    lappend lines {*}[block::table {cell instances names "nets on B"} $rows] ""
+    return $lines
+}
+
 proc block::lef_size {path kind name} {
     set text [ks::read_text $path LEF]
     set pattern "\\m$kind\\s+[string map {. \\.} $name]\\s.*?\\mSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;.*?\\mEND\\s+[string map {. \\.} $name]\\M"
@@ -496,7 +532,7 @@ proc block::collect {reports netlist cells lef_dir tech_lef} {
     return [dict create width $width height $height rows [llength $rows] sites $sites \
         core_area $core_area sizes $sizes counts $counts areas $areas \
         reported_before [dict get $placed area] reported_after [dict get $final area] \
-        wires $wires extensions $extensions violations $violations]
+        wires $wires extensions $extensions violations $violations netlist $netlist]
 }
 
 proc block::table {header rows} {
@@ -553,6 +589,7 @@ proc block::markdown {data top note} {
         }
     }
     lappend lines {*}[block::table {cell role instances "LEF SIZE (um)" "area (um2)"} $rows] ""
+    lappend lines {*}[block::xor_lines [dict get $data netlist]]
 
     lappend lines "## Wire length" ""
     lappend lines "The table gives the signal wiring after detailed routing, layer by layer, as report_wire_length counts it. The supply rails and straps are not in it." ""

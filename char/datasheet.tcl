@@ -455,7 +455,47 @@ proc ks::from_liberty {path script} {
     return $result
 }
 
-proc ks::write_datasheet {root cell out png {extraction {}}} {
+# Falling arcs of a static cell's domino input at the slow corner, drawn against the
+# same cell with its falling-only devices fast, from the static assigner's summary
+proc ks::falling_section {path cell} {
+    set summary [ks::read_text $path "assigner summary"]
+    if {[catch {dict size $summary}]} {
+        error "assigner summary $path: not a dict"
+    }
+    foreach key {cell confirmed params fall_only domino_input} {
+        if {![dict exists $summary $key]} {
+            error "assigner summary $path: no $key"
+        }
+    }
+    if {[dict get $summary cell] ne $cell} {
+        error "assigner summary $path is for [dict get $summary cell], not $cell"
+    }
+    lassign [dict get $summary confirmed] drawn fast
+    if {[dict get $drawn code] ne "drawn" || [dict get $fast code] ne "falling_fast"} {
+        error "assigner summary $path: the first two cells are not the drawn one and its falling-fast twin"
+    }
+    set params [dict get $summary params]
+    set pin [dict get $summary domino_input]
+    set devices [join [dict get $summary fall_only] {, }]
+    set rows {}
+    dict for {name delay} [dict get $drawn slow arcs] {
+        if {![string match "${pin}_fall*" $name]} continue
+        set other [dict get $fast slow arcs $name]
+        if {![ks::is_number $delay] || ![ks::is_number $other]} {
+            error "assigner summary $path: falling arc $name has no delay"
+        }
+        lappend rows [list $name [format %.1f $delay] [format %.1f $other] [format %+.1f%% [expr {($delay / $other - 1.0) * 100.0}]]]
+    }
+    if {[llength $rows] == 0} {
+        error "assigner summary $path: no $pin-falling arc"
+    }
+    set lines [list "## $pin-falling arcs" ""]
+    lappend lines "$pin comes from a domino output, so it falls only in precharge, and its falling arcs are never critical. [ks::word_list [dict get $summary fall_only]] switch only as $pin falls and are high-Vth. The table gives what that costs at [dict get $params precharge_corner], at schematic level with [dict get $params load_ff] fF on Y and a [dict get $params slew_ns] ns input slew, from the Vth assigner's whole-cell runs (see Vth assignment of $cell). An arc is named by the moving input and its edge, followed by the inputs held high." ""
+    lappend lines {*}[ks::markdown_table [list arc "delay (ps)" "with $devices fast (ps)" slow-down] $rows]
+    return $lines
+}
+
+proc ks::write_datasheet {root cell out png {extras {}}} {
     variable datasheet_corners
     variable datasheet_typical
 
@@ -587,6 +627,11 @@ proc ks::write_datasheet {root cell out png {extraction {}}} {
     }
     lappend lines {*}[ks::markdown_table $header $leakage] ""
 
+    set extraction [expr {[dict exists $extras -extraction] ? [dict get $extras -extraction] : ""}]
+    if {[dict exists $extras -falling]} {
+        lappend lines {*}[ks::falling_section [dict get $extras -falling] $cell] ""
+    }
+
     # extracted beside schematic
     if {$extraction ne ""} {
         set section [ks::extraction_section [ks::read_extraction $extraction] $cell]
@@ -608,11 +653,13 @@ proc ks::write_datasheet {root cell out png {extraction {}}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] ni {3 4}} {
-        puts stderr "usage: tclsh char/datasheet.tcl CELL OUT PNG_NAME ?EXTRACTION_RESULTS?"
+    set extras [lrange $argv 3 end]
+    if {[llength $argv] < 3 || [llength $extras] % 2 != 0
+            || [llength [lsearch -all -inline -not -regexp [dict keys $extras] {^-(extraction|falling)$}]] > 0} {
+        puts stderr "usage: tclsh char/datasheet.tcl CELL OUT PNG_NAME ?-extraction RESULTS? ?-falling ASSIGNER_SUMMARY?"
         exit 2
     }
-    if {[catch {ks::write_datasheet $root {*}$argv} message]} {
+    if {[catch {ks::write_datasheet $root {*}[lrange $argv 0 2] $extras} message]} {
         puts stderr "datasheet: $message"
         exit 1
     }

@@ -92,24 +92,25 @@ proc ks::domino_edge {plan arc case vdd ramp} {
 }
 
 # End of the transient and its largest step. Past the ramp we allow 1 ns for the cell's
-# own delay, five ramps for the current a slow input still draws, and 40 ps per fF, about
-# four time constants of the weakest pull-up (inv_1 at ss, near 10 kOhm). The supply
-# charge of inv_1 at ss then moves by less than 0.2% when the window is doubled or more.
+# own delay, five ramps for the current a slow input still draws, and 120 ps per fF, about
+# four time constants of the weakest pull-up (xor2_1's two hvt pfets in series at ss, near
+# 28 kOhm; at 40 ps per fF its output had not reached 80% into 0.12 pF). The supply
+# charge of inv_1 at ss moves by less than 0.2% when a window of 40 ps per fF is doubled.
 #
 # dom_ao21 has 15 cases at each grid point against inv_1's two, so a domino window and
-# step are cut to what its own output needs. We allow 0.5 ns past the ramp and the same
-# 40 ps per fF (its 0.42 um output nfet falls with a time constant near 1 ns into 0.12 pF
-# at ss). The largest step is a twentieth of the ramp, kept between 2 ps and a hundredth
+# step are cut to what its own output needs. We allow 0.5 ns past the ramp and 40 ps per
+# fF (its 0.42 um output nfet falls with a time constant near 1 ns into 0.12 pF at ss). The largest step is a twentieth of the ramp, kept between 2 ps and a hundredth
 # of the load's allowance. Against a run at ss with 2 ns and 60 ps per fF past the ramp
 # and steps of at most 0.5 ps, every delay and slew was within 0.7 ps and every energy
 # within 3%.
 proc ks::window {domino start ramp load} {
-    set tail [expr {40e3 * $load * 1e-12}]
     if {$domino} {
+        set tail [expr {40e3 * $load * 1e-12}]
         set stop [expr {$start + $ramp + 0.5e-9 + $tail}]
         set step [expr {max(2e-12, min($ramp / 20.0, max(5e-12, $tail / 100.0)))}]
         return [list $stop $step]
     }
+    set tail [expr {120e3 * $load * 1e-12}]
     set stop [expr {$start + $ramp + 1e-9 + 5 * $ramp + $tail}]
     set step [expr {min(5e-12, $ramp / 20.0)}]
     return [list $stop $step]

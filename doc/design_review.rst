@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, DR28 from signoff's arcs check on dom_and2_1_mixed, DR29 to DR31 from the first runs of the block flow, DR32 to DR41 from running the central cells and the routed block again from a clean clone against independent ngspice decks, a reading of the layouts, a timing run of the block and a newcomer's build, and DR42 to DR45 from a reading of the plan's sections changed after that, with short ngspice runs on the extracted cells.
+The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, DR28 from signoff's arcs check on dom_and2_1_mixed, DR29 to DR31 from the first runs of the block flow, DR32 to DR41 from running the central cells and the routed block again from a clean clone against independent ngspice decks, a reading of the layouts, a timing run of the block and a newcomer's build, DR42 to DR45 from a reading of the plan's sections changed after that, with short ngspice runs on the extracted cells, and DR46 to DR48 from the xor2_1 redraw, the static assigner's first runs and the characterisation of the redrawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +227,8 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - In the all-ones sleep state with CLK high the block leaks 3.34 nW at tt, 94% of it in the 16 xor2_1 instances, through fast devices that switch only as B falls (MP2, MN4 and the B inverter's pfet). B is a domino output, so it falls only in precharge.
      - high
      - Only the devices that conduct on a B-rising arc stay fast, and the assigner's xor2_1_mixed takes the rest.
-     - The sleep study and the xor2_1 datasheet.
-     - Open. xor2_1 is still drawn with every B device fast, and its redraw and xor2_1_mixed are on the pending list.
+     - The study page Vth assignment of xor2_1, tests/static.test, and the sleep study for the block's figure.
+     - Fixed in the cells. xor2_1 keeps MN1, MN2, MP1, MP4 and MNB fast, and 15 of the 16 XOR instances take xor2_1_mixed. Summed from the instances' Liberty states at tt, the all-ones CLK-high block leaks 0.277 nW, 0.079 nW of it in the XOR instances. The sleep study, still pending, will give the block's figures.
    * - DR36
      - The discharged domino state is a floor. 24 cells at 8.17 pW give 0.196 nW at tt, above the 0.163 nW of the hd adder's own cells, so the choice of Vth alone cannot bring the datapath to the hd figure.
      - medium
@@ -275,8 +275,8 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - The worst B-rising arc of xor2_1 (A = 0, Y rising) conducts through MP1, a high-Vth pfet gated by the steady A. Making it fast takes the arc from 182.8 to 170.8 ps at tt and from 260.6 to 238.9 ps at ss, so a rule that names only the switching devices measures its bound against a cell that already carries this loss.
      - medium
      - xor2_1 keeps fast every device that conducts on a B-rising arc (MN1, MN2, MP1, MP4 and MNB), and the assigner's variant within the 20% penalty is xor2_1_mixed.
-     - The xor2_1 redraw, and the sleep study.
-     - Open, with DR35.
+     - The xor2_1 redraw, and the study page Vth assignment of xor2_1.
+     - Fixed. MP1 is fast in xor2_1, and xor2_1_mixed raises MN1 and MP1 for 7.9% on the worst B-rising arc at tt at schematic level.
    * - DR44
      - A rule that takes the fast cell wherever the mixed one saves no leakage in the sleep state always picks fast in the all-ones state, where both leak alike, while fast g and p cells add 3.3 to 6.0 nW at tt over random CLK-high vectors for one stage of delay on bit 0.
      - medium
@@ -289,3 +289,21 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - Every leakage deck sets abstol at 1e-15 A, the expected X and Y come from the function, and no node may sit more than 5 mV outside the rails.
      - tests/domino.test (domino-deck-leakage-levels, and the hand-written deck of domino-hand-deck), tests/assign.test (leakage-second-simulation), and dom_ao21_1_fast's Liberty entry against dom_ao21_1_mixed's.
      - Fixed in the characteriser, the assigner, the NAND2 study and the xor2_1 topology deck. dom_ao21_1_fast ``A1&A2&!B1&CLK`` is now 8.17 pW at tt, within 0.5% of dom_ao21_1_mixed at every corner (tests/liberty.test, lib-fast-mixed-discharged, which fails on the Liberty before the fix). The assigner's decks set nodesets on X and Y at the precharged levels, but their solutions are not checked.
+   * - DR46
+     - In the redrawn xor2_1, MNB (0.42) shares its VGND column with MN4 (0.65). With MNB aligned to the top of the n row, or centred, Magic cuts no contact into the shared column, the column floats, and LVS finds 11 nets in the layout against 10 in the schematic.
+     - medium
+     - MNB is aligned to the bottom of MN4 (group ``y 1.20``), and the spec's xor2_1 section says why.
+     - signoff lvs on xor2_1 and xor2_1_mixed.
+     - Fixed.
+   * - DR47
+     - The static assigner's part prune let a variant with MN2 raised drop the same variant with MN2 fast, on a leakage lower by 0.03%. MN2 is on in both sleep states, so raising it buys nothing, yet the choice could no longer see the cell that leaves it fast.
+     - low
+     - A leakage within 0.1% of another counts as a tie, in the prune and in the choice, and among tied cells the one with fewer groups changed from the drawn cell wins (specification, section Vth assignment).
+     - tests/static.test (static-prune-tie, static-pick-tie-changes and the cases just past the tie).
+     - Fixed. xor2_1_mixed raises MN1 and MP1 and leaves MN2 fast.
+   * - DR48
+     - With MP2 now hvt, xor2_1's A-rising arc with B low pulls Y up through two hvt pfets in series. At ss into 0.12 pF its output had not reached 80% at the end of the static window of 40 ps per fF, so a measure was missing and characterisation stopped.
+     - medium
+     - A static window allows 120 ps per fF, about four time constants of that pull-up (near 28 kOhm).
+     - tests/domino.test (domino-window), and characterisation of xor2_1 and xor2_1_mixed at ss_100C_1v60.
+     - Fixed.

@@ -133,7 +133,20 @@ dom_and2_1 keeps that placement with MB and MA in place of MB1, MA2 and MA1 (n r
 xor2_1
 ------
 
-xor2_1 is a static XOR in complementary CMOS with an inverter on each input. The pull-down holds two series pairs in parallel (A with B, AN with BN), and the pull-up is A or B in series with AN or BN. In the adder, B takes the carry, so the devices gated by B or BN and the B inverter follow the fast rule below, and the rest follow the slow one. The A and AN devices in series with them stay on through a B arc, so they keep the slow Vth.
+xor2_1 is a static XOR in complementary CMOS with an inverter on each input. The pull-down holds two series pairs in parallel (A with B, AN with BN), and the pull-up is A or B in series with AN or BN. In the adder B takes the carry, which is a domino output. It rises only in evaluate and falls only in precharge, where no arc is critical, so the critical arcs of xor2_1 are its B-rising arcs. The devices that conduct on them follow the fast rule below: MNB, MN2 and MP4 switch, and MN1 (A high) and MP1 (A low) are held on by A and carry the current in series. Every other device follows the slow rule. MP2, MN4 and MPB switch only as B falls, and the A inverter, MN3 and MP3 are on no B arc's path. The table key ``fall_only`` names MP2, MN4 and MPB, and the datasheet gives what their high Vth costs on the B-falling arcs at ss_100C_1v60.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Vth
+     - devices of xor2_1
+   * - fast (nfet_01v8_lvt, pfet_01v8)
+     - MNB, MN2, MN1, MP4, MP1
+   * - slow (nfet_01v8, pfet_01v8_hvt)
+     - MNA, MPA, MN3, MN4, MP3, MP2, MPB
+
+In sleep every domino output is high, so an xor2 instance sleeps with B high and A either way. The other XOR instances of the adder take xor2_1_mixed, which the assigner derives from xor2_1 (see Vth assignment).
 
 We chose this form over a transmission-gate XOR (two input inverters, two transmission gates that pass B or BN, and an output inverter) on the figures below. Both are sized alike at schematic level, at tt_025C_1v80 with 5 fF on Y and B from a 0.1 ns ramp. In the transmission-gate form every device that carries B is fast, which leaves only the A inverter slow.
 
@@ -153,7 +166,7 @@ We chose this form over a transmission-gate XOR (two input inverters, two transm
 
 The transmission-gate form is 28% faster on its worst B arc and leaks 1.86 times as much. Only the last sum's XOR is on the adder's critical path, while all 16 XOR instances leak in sleep, so leakage decided. The transmission-gate form also lets B drive the gates' diffusion, so its input load depends on A. The figures come from ``make xor2-topology`` (the decks in ``study/xor2/``) at commit 112e44e.
 
-The cell is drawn in three diffusion strips per row: the A inverter, the XOR core and the B inverter. Left to right, with the net of each column:
+The gates stand left to right as A, B, A, AN, BN and B, each one poly column through both rows, at x = 0.50, 1.80, 2.365, 2.93, 3.495 and 4.06. Each row is one diffusion strip with a break after the A inverter. Left to right, with the net of each column:
 
 .. list-table::
    :header-rows: 1
@@ -162,13 +175,13 @@ The cell is drawn in three diffusion strips per row: the A inverter, the XOR cor
    * - row
      - columns
    * - p
-     - VPWR, MPA, AN | VPWR, MP1, M, MP3, Y, MP4, M, MP2, VPWR | BN, MPB, VPWR
+     - AN, MPA, VPWR | BN, MPB, VPWR, MP1, M, MP3, Y, MP4, M, MP2, VPWR
    * - n
-     - VGND, MNA, AN | N1, MN1, Y, MN3, N2, MN4, VGND, MN2, N1 | BN, MNB, VGND
+     - AN, MNA, VGND | VGND, MN2, N1, MN1, Y, MN3, N2, MN4, VGND, MNB, BN
 
-The gates of the A inverter and MN1 are joined by a poly bar between the rows, with the A contact on it, and so are MN2 and the B inverter with the B contact. AN reaches MN3's gate on met1 above the p row, where its contact sits at y = 3.58, and BN reaches MN4's gate on met1 over the n row. N1 and M each join their two columns on met1. Y joins its n and p columns on li1, across MN3's gate. The pins are A, Y and B at y = 1.87, on x = 1.15, 2.07 and 3.45.
+Every shared column holds 0.415 of diffusion between its gates, the lvtn.3b spacing, so that every Vth assignment of the twelve groups leaves them where they are drawn. xor2_1_mixed is drawn from the same table with its own Vth, and the assigner and a unit test both check the placement. The two A gates are joined by a poly bar above the p row and the two B gates by a poly bar below the n row, and the gates between them end at their end caps. AN runs up the left column on li1 and along the top on met1 to its contact above MP3. BN's contact sits right of MN4's gate, with li1 to the BN column of MNB and a met1 path to MPB's. Y joins its n and p columns on li1 between the rows, and M joins its two p columns on met1. MNB is aligned to the bottom of MN4, because with the narrower device aligned to the top Magic cuts no contact into their shared VGND column. The pins are A, B and Y at y = 1.87, on x = 0.69, 1.61 and 2.99.
 
-xor2_1 is 10 sites (4.60) wide, against 3.22 for sky130_fd_sc_hd__xor2_1. The core's n strip ends on N1 at both ends, so neither inverter can share a column with it, and each break costs 0.85 between gates. Nine sites would need both inverters in one strip around a shared VGND column, and then their two gate contacts and the li1 columns of AN and BN do not fit between the strip's outer columns.
+xor2_1 is 10 sites (4.60) wide, against 3.22 for sky130_fd_sc_hd__xor2_1. Four shared columns at 0.565 between gates, one break at 1.0 and 0.5 from each outer gate to the cell edge take 4.26, so 9 sites (4.14) cannot hold the fixed placement. xor2_1's own assignment alone would fit 9 sites, but then xor2_1_mixed would need a drawing of its own. Of the 0.34 left over, 0.30 widens the break to 1.30 between gates, which gives the B contact and the BN met1 room.
 
 Devices
 -------
@@ -194,6 +207,8 @@ Devices
    * - optional low-Vth p
      - sky130_fd_pr__pfet_01v8_lvt
      - 0.35
+
+A device is on a critical arc when it switches on that arc or carries the arc's current in series with one that does. In a static cell that a domino output drives, only the arcs on which that input rises are critical, so a device that switches only as it falls takes the slow Vth (MP2, MN4 and MPB of xor2_1).
 
 W is at least 0.42 for every device. Neither nfet_01v8 nor nfet_01v8_lvt has a model bin below 0.42 at L = 0.15, so ngspice stops on a smaller device, and the kit's generator silently draws 0.42 when it is asked for less. The table reader rejects a smaller W, and the generator stops when gencell draws a W, L or finger count other than the table's.
 
@@ -382,10 +397,38 @@ The mixed variants of the domino cells come from the assigner, which follows the
      - one per cell, the least leaky within the penalty
      - the paper keeps every variant that no other dominates as a library cell. We draw one and list every survivor in the cell's study page
 
+A static cell whose input is a domino output names that input in its table (``domino_input``) and is split into ``parts``, for xor2_1 the core and the B inverter. The assigner in ``assign/static.tcl`` follows the same steps with these differences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - item
+     - value
+     - reason
+   * - reference
+     - the drawn cell, which follows the Vth rule of its section
+     - the rule-based fast cell
+   * - critical arc
+     - the worst arc on which the domino input rises
+     - the domino input falls only in precharge, so a falling arc is never critical even where it is the largest
+   * - leakage
+     - the mean over the sleep states, the domino input high and every other input either way
+     - the states in which the cell sleeps
+   * - part variants
+     - every Vth choice of a part's groups, with the other part as drawn, dealt round eight decks
+     - xor2_1's core has ten groups, so there are 1028 part variants, and eight decks let ``make -j`` run them side by side
+   * - a leakage tie
+     - within 0.1% of the least, won by the fewest groups changed from the drawn cell, then by the faster critical arc
+     - a device that is on in every sleep state barely moves the leakage, so changing it buys nothing
+   * - placement
+     - every variant keeps the drawn placement, which the assigner checks before it writes the table
+     - the mixed cell is drawn from the drawn cell's wires
+
 Routed block
 ------------
 
-The central cells are placed and routed as an 8-bit ripple adder (``block/adder8_block.v``) by our OpenROAD flow in ``block/``, and signoff's routed check runs DRC and LVS on it. The netlist takes g_i from dom_and2_1_mixed, p_i from dom_ao21_1_mixed with A1 = A2 = a_i and B1 = b_i, the carry from dom_ao21_1_fast with c_i on A2, h_i and sum_i from xor2_1 with the carry on B, and cout_n from inv_1. CLK comes from a port. ``tb/adder8_tb.v`` runs all 2^17 input vectors of the netlist, with the cells' Verilog models, against ``rtl/adder8.v``.
+The central cells are placed and routed as an 8-bit ripple adder (``block/adder8_block.v``) by our OpenROAD flow in ``block/``, and signoff's routed check runs DRC and LVS on it. The netlist takes g_i from dom_and2_1_mixed, p_i from dom_ao21_1_mixed with A1 = A2 = a_i and B1 = b_i, the carry from dom_ao21_1_fast with c_i on A2, h_i and sum_i from xor2_1_mixed with b_i or the carry on B, except sum_7, which ends the carry chain and takes xor2_1, and cout_n from inv_1. CLK comes from a port. ``tb/adder8_tb.v`` runs all 2^17 input vectors of the netlist, with the cells' Verilog models, against ``rtl/adder8.v``.
 
 .. list-table::
    :header-rows: 1

@@ -66,6 +66,14 @@ proc ks::input_digest {root paths} {
     return [sha2::sha256 -hex [join $lines \n]]
 }
 
+# Names in a sentence: "a", "a and b", "a, b and c"
+proc ks::word_list {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
 # How a generated page names its run: the make target and a digest of the inputs
 # that make lists for it in KS_INPUTS
 proc ks::run_note {root target} {
@@ -229,7 +237,25 @@ proc ks::read_table {path template} {
         unset models
     }
     if {[dict get $table kind] eq "domino"} {
-        ks::check_parts $path $table
+        ks::check_parts $path $table {dynamic inverter}
+    } elseif {[dict exists $table parts]} {
+        ks::check_parts $path $table {}
+    }
+    if {[dict exists $table domino_input]} {
+        set pin [dict get $table domino_input]
+        if {$pin ni [dict get $table ports] || [dict exists $table function $pin] || $pin in {VGND VPWR}} {
+            error "cell table $path: domino_input $pin is not an input"
+        }
+        if {![dict exists $table parts]} {
+            error "cell table $path: a cell with a domino_input needs parts"
+        }
+    }
+    if {[dict exists $table fall_only]} {
+        foreach device [dict get $table fall_only] {
+            if {![dict exists $table devices $device]} {
+                error "cell table $path: fall_only names $device, which is no device"
+            }
+        }
     }
     ks::check_edges $path $template $table
     dict for {pin position} [dict get $table pins] {
@@ -360,11 +386,31 @@ proc ks::check_pin_access {pin position wires} {
 }
 
 # A domino cell splits into its dynamic stage and its output inverter, each device in one part
-proc ks::check_parts {path table} {
-    if {![dict exists $table parts dynamic] || ![dict exists $table parts inverter]} {
-        error "cell table $path: a domino cell needs parts dynamic and inverter"
+proc ks::check_parts {path table names} {
+    if {[catch {dict size [dict get $table parts]}]} {
+        error "cell table $path: parts is not a dict"
     }
-    set listed [concat [dict get $table parts dynamic] [dict get $table parts inverter]]
+    if {[llength $names] == 0} {
+        set names [dict keys [dict get $table parts]]
+    }
+    if {[dict get $table kind] eq "domino"} {
+        foreach name $names {
+            if {![dict exists $table parts $name]} {
+                error "cell table $path: a domino cell needs parts dynamic and inverter"
+            }
+        }
+    }
+    if {[llength $names] < 2} {
+        error "cell table $path: parts must split the cell in two or more"
+    }
+    set listed {}
+    set part_of [dict create]
+    foreach name $names {
+        foreach device [dict get $table parts $name] {
+            lappend listed $device
+            dict set part_of $device $name
+        }
+    }
     if {[lsort $listed] ne [lsort [dict keys [dict get $table devices]]] \
             || [llength [lsort -unique $listed]] != [llength $listed]} {
         error "cell table $path: parts must list every device exactly once"
@@ -373,8 +419,8 @@ proc ks::check_parts {path table} {
         set group [dict get $table devices $device group]
         foreach other $listed {
             if {[dict get $table devices $other group] eq $group \
-                    && (($device in [dict get $table parts dynamic]) != ($other in [dict get $table parts dynamic]))} {
-                error "cell table $path: group $group spans both parts"
+                    && [dict get $part_of $device] ne [dict get $part_of $other]} {
+                error "cell table $path: group $group spans two parts"
             }
         }
     }

@@ -186,6 +186,25 @@ test block-stream-no-gds {a placed cell without its GDS stops the stream} -body 
     stream block_taps_every_row {tap_1}
 } -result {fails {stream: master inv_1 is placed in block_taps_every_row but no GDS of it is given}}
 
+# XOR instances
+
+test block-xor-connections {each XOR instance is found with its own pins, the mixed ones apart from the fast one} -body {
+    list [block::connections [file join $cases block_xor.v] xor2_1] \
+        [block::connections [file join $cases block_xor.v] xor2_1_mixed]
+} -result {{f0 {A a B c Y y0}} {m1 {B b A a Y y1} m0 {A c B a Y y2}}}
+
+test block-xor-table {the XOR table names each cell's instances and the nets on B} -body {
+    lrange [block::xor_lines [file join $cases block_xor.v]] 4 end
+} -result {{| cell | instances | names | nets on B |} |---|---|---|---| {| xor2_1 | 1 | f0 | c |} {| xor2_1_mixed | 2 | m0, m1 | a, b |} {}}
+
+test block-xor-none {a netlist with no XOR gives no XOR section} -body {
+    block::xor_lines [file join $cases lib_inv_port.v]
+} -result {}
+
+test block-xor-missing {a missing netlist fails} -body {
+    outcome {block::xor_lines [file join $cases nokit_netlist.v]}
+} -match glob -result {*no such file*}
+
 # the figures page
 
 test block-page-figures {the page gives the core, the areas and the wires of the case} -body {

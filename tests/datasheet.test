@@ -62,7 +62,7 @@ set xor_table [ks::read_table [file join $root cells xor2_1.tcl] $template]
 
 test kit-states-by-value {kit states written otherwise and in another order meet ours by value} -body {
     ks::kit_leakage_columns $xor_table {!A&!B !A&B A&!B A&B} [ks::read_kit_leakage $kit_lib kit_xor2_1] kit_xor2_1
-} -result {{1.00 {MN2, MNB (full supply), MP4 (full supply)}} {2.00 {MN4 (full supply), MP2, MPB (full supply)}} {3.00 {MN2 (full supply), MNB (full supply), MP4}} {4.00 {MN4, MP2 (full supply), MPB (full supply)}} {2.50 {}}}
+} -result {{1.00 {MN1, MN2, MNB (full supply), MP4 (full supply)}} {2.00 {MN1 (full supply)}} {3.00 {MN2 (full supply), MNB (full supply), MP1, MP4}} {4.00 {MP1 (full supply)}} {2.50 {}}}
 
 test kit-states-our-order {the rows follow our states, whatever the kit's order} -body {
     lmap column [ks::kit_leakage_columns $xor_table {A&B A&!B !A&B !A&!B} \
@@ -99,5 +99,41 @@ test kit-xor2-1 {the kit's own xor2_1 at tt_025C_1v80} -body {
 test off-devices-none {a state with no fast device off reads none} -body {
     ks::off_devices_text {}
 } -result none
+
+# falling arcs of a cell that a domino output drives
+
+proc summary_variant {from to} {
+    set path [file join $::root build test datasheet_summary.tcl]
+    ks::write_text $path [string map [list $from $to] [ks::read_text [file join $::cases static_summary.tcl] summary]]
+    return $path
+}
+
+test falling-rows {only the falling arcs are given, each against its falling-fast twin} -body {
+    lrange [ks::falling_section [file join $cases static_summary.tcl] xor2_1] 4 end
+} -result {{| arc | delay (ps) | with MP2, MN4, MPB fast (ps) | slow-down |} |---|---|---|---| {| B_fall | 150.0 | 120.0 | +25.0% |} {| B_fall_A | 300.0 | 250.0 | +20.0% |}}
+
+test falling-other-cell {a summary of another cell fails} -body {
+    outcome {ks::falling_section [file join $cases static_summary.tcl] xor2_1_mixed}
+} -match glob -result {*is for xor2_1, not xor2_1_mixed*}
+
+test falling-swapped {a summary whose first two cells are swapped fails} -body {
+    outcome {ks::falling_section [summary_variant "code drawn" "code other"] xor2_1}
+} -match glob -result {*are not the drawn one and its falling-fast twin*}
+
+test falling-missing-key {a summary without the falling-only devices fails} -body {
+    outcome {ks::falling_section [summary_variant "fall_only" "fall_none"] xor2_1}
+} -match glob -result {*no fall_only*}
+
+test falling-no-delay {a falling arc that never switched fails} -body {
+    outcome {ks::falling_section [summary_variant "B_fall 120.0" "B_fall none"] xor2_1}
+} -match glob -result {*falling arc B_fall has no delay*}
+
+test falling-garbled {a summary that is not a dict fails} -body {
+    outcome {ks::falling_section [summary_variant "cell xor2_1 " "cell "] xor2_1}
+} -match glob -result {*not a dict*}
+
+test falling-missing-file {a missing summary fails} -body {
+    outcome {ks::falling_section [file join $cases nokit_summary.tcl] xor2_1}
+} -match glob -result {*no such file*}
 
 finish

@@ -108,11 +108,11 @@ test domino-edge-clock-fall {CLK ramps down from an evaluated start, where the f
     list [ks::fmt $start] [dict get $pwls CLK]
 } -result {1e-10 {0 1.8 1e-10 1.8 1.1e-09 0}}
 
-test domino-window {a domino step stays within 2 ps and a hundredth of the load's allowance, and inv_1's window is kept} -body {
-    lmap {domino ramp load} {1 1.66667e-11 0.0005 1 2.5e-9 0.12 1 2.5e-9 0.01 0 1.66667e-11 0.0005} {
+test domino-window {a domino step stays within 2 ps and a hundredth of the load's allowance, and a static window allows 120 ps per fF} -body {
+    lmap {domino ramp load} {1 1.66667e-11 0.0005 1 2.5e-9 0.12 1 2.5e-9 0.01 0 1.66667e-11 0.0005 0 1.66667e-11 0.12} {
         lmap value [ks::window $domino 1e-10 $ramp $load] {ks::fmt $value}
     }
-} -result {{6.36667e-10 2e-12} {7.9e-09 4.8e-11} {3.5e-09 5e-12} {1.22e-09 8.33335e-13}}
+} -result {{6.36667e-10 2e-12} {7.9e-09 4.8e-11} {3.5e-09 5e-12} {1.26e-09 8.33335e-13} {1.56e-08 8.33335e-13}}
 
 # deck
 

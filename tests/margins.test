@@ -265,7 +265,7 @@ test margins-rows-at-garbled {an at table the page cannot read fails} -body {
 
 test margins-owed-project {every drawn cell with logic owes min_supply, and every domino cell with an inner stack node all four benches} -body {
     margins::read_owed $root [file join $root signoff keeperslice.toml]
-} -result {inv_1 min_supply tap_1 {} dom_ao21_1_fast {keeper_hold evaluate charge_share min_supply} dom_ao21_1_mixed {keeper_hold evaluate charge_share min_supply} dom_and2_1_mixed {keeper_hold evaluate charge_share min_supply} xor2_1 min_supply}
+} -result {inv_1 min_supply tap_1 {} dom_ao21_1_fast {keeper_hold evaluate charge_share min_supply} dom_ao21_1_mixed {keeper_hold evaluate charge_share min_supply} dom_and2_1_mixed {keeper_hold evaluate charge_share min_supply} xor2_1 min_supply xor2_1_mixed min_supply}
 
 test margins-owed-stack {a domino cell with its inputs in series owes charge_share, one with them in parallel does not} -body {
     lmap cell {dom_and2_1_fast dom_or2_1_fast} {

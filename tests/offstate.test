@@ -51,16 +51,16 @@ test xor-hand-11 {xor2_1 with A=1 B=1, worked out from the table by hand} -body 
     set solution [ks::off_state [cell_table xor2_1] {A 1 B 1}]
     list [lmap net {Y AN BN M N1} {dict get $solution values $net}] [dict get $solution floating] \
         [dict get $solution off] [dict get $solution fast]
-} -result {{0 0 0 0 0} N2 {MN3 MN4 MP1 MP2 MPA MPB} {MN4 stacked MP2 full MPB full}}
+} -result {{0 0 0 0 0} N2 {MN3 MN4 MP1 MP2 MPA MPB} {MP1 full}}
 
 test xor-hand-10 {xor2_1 with A=1 B=0 leaves MP4 off with Y and M both at 1} -body {
     set solution [ks::off_state [cell_table xor2_1] {A 1 B 0}]
     list [lmap net {Y AN BN M N1 N2} {dict get $solution values $net}] [dict get $solution fast]
-} -result {{1 0 1 1 1 0} {MN2 full MNB full MP4 equal}}
+} -result {{1 0 1 1 1 0} {MN2 full MNB full MP1 equal MP4 equal}}
 
 test xor-states {every state of xor2_1 agrees with A^B} -body {
     summary [cell_table xor2_1]
-} -result {{{A=0 B=0} {MN2 stacked MNB full MP4 full}} {{A=0 B=1} {MN4 full MP2 equal MPB full}} {{A=1 B=0} {MN2 full MNB full MP4 equal}} {{A=1 B=1} {MN4 stacked MP2 full MPB full}}}
+} -result {{{A=0 B=0} {MN1 stacked MN2 stacked MNB full MP4 full}} {{A=0 B=1} {MN1 full}} {{A=1 B=0} {MN2 full MNB full MP1 equal MP4 equal}} {{A=1 B=1} {MP1 full}}}
 
 test xor-wrong-function {a function that the devices do not build fails} -body {
     set table [cell_table xor2_1]

@@ -265,4 +265,8 @@ test template-missing-key {a template without a key fails} -body {
     file delete $path
 } -match glob -result {*missing key site_width*}
 
+test word-list {names in a sentence take commas and a last "and"} -body {
+    list [ks::word_list {}] [ks::word_list MP2] [ks::word_list {MP2 MN4}] [ks::word_list {MP2 MN4 MPB}]
+} -result {{} MP2 {MP2 and MN4} {MP2, MN4 and MPB}}
+
 finish

@@ -9,8 +9,8 @@ module xor2_1 (A, B, Y);
     assign Y = A ^ B;
 
     specify
-        (A => Y) = (0.2150, 0.1648);
-        (B => Y) = (0.1988, 0.1381);
+        (A => Y) = (0.2161, 0.1729);
+        (B => Y) = (0.2196, 0.1736);
     endspecify
 endmodule
 `endcelldefine

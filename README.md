@@ -2,7 +2,7 @@
 
 keeperslice is a SKY130 standard-cell library of footed domino gates with low sleep leakage. The cells sit on our own 12-track template (site `ks12t`, 0.46 x 4.08 um) and are built by a Tcl generator that runs inside Magic with the sky130A technology file. Each cell is described by one table in `cells/`, its devices come from the kit's gencell generators, and our own procedures place and wire them. The library will be tiled into a pitch-matched 8-bit adder datapath and compared with the same adder on sky130_fd_sc_hd.
 
-Today the library holds the template, the generator, the characteriser, `inv_1`, `tap_1`, the carry cells `dom_ao21_1_fast` and `dom_ao21_1_mixed`, the generate cell `dom_and2_1_mixed` and the static `xor2_1`, each with every view, an 8-bit adder block of these cells placed and routed by OpenROAD, the benches of the dynamic margins, the Vth assigner with its studies, and the tables of the other domino cells at schematic level. What is not built yet is listed, with its reason, in `signoff/pending`.
+Today the library holds the template, the generator, the characteriser, `inv_1`, `tap_1`, the carry cells `dom_ao21_1_fast` and `dom_ao21_1_mixed`, the generate cell `dom_and2_1_mixed` and the static `xor2_1` and `xor2_1_mixed`, each with every view, an 8-bit adder block of these cells placed and routed by OpenROAD, the benches of the dynamic margins, the Vth assigner with its studies, and the tables of the other domino cells at schematic level. What is not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Tools
 
@@ -26,7 +26,7 @@ make test     # builds the same, runs the tcltest unit tests, then signoff run s
 | lef/*.lef | Magic's `lef write` in gen/build_cell.tcl, and gen/site_lef.tcl for the site |
 | lib/keeperslice__CORNER.lib | char/liberty.tcl from the characteriser's ngspice runs |
 | verilog/*.v | char/verilog.tcl from the typical Liberty file |
-| cells/*_mixed.tcl | the Vth assigner, assign/assign.tcl |
+| cells/*_mixed.tcl | the Vth assigners, assign/assign.tcl (domino cells) and assign/static.tcl (xor2_1) |
 | doc/studies/vth_*.md, doc/studies/nand2.md | the Vth assigner and the NAND2 study |
 | doc/studies/sizing.md | the sizing study, study/sizing/run.tcl |
 | doc/studies/margins.md | study/margins/run.tcl from `signoff sim` runs of the margin benches |
