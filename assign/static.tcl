@@ -206,14 +206,16 @@ proc ks::static_figures {records k table vdd what} {
         }
         dict set leakage $code $values
     }
-    if {[dict exists $records level]} {
+    if {[llength [dict get $records leak]] > 0} {
         set expected [dict create]
         foreach state [ks::sleep_states $table] {
             dict set expected [ks::state_code $state] [ks::checked_levels $table $state]
         }
-        foreach record [dict get $records level] {
+        set seen {}
+        foreach record [expr {[dict exists $records level] ? [dict get $records level] : {}}] {
             lassign $record code index net value
             if {$index != $k} continue
+            lappend seen "$code $net"
             set value [ks::measured $value "$what level of $net in state $code"]
             if {$value eq "none"} {
                 error "$what: no level of $net in state $code"
@@ -224,6 +226,16 @@ proc ks::static_figures {records k table vdd what} {
             set wanted [expr {[dict get $expected $code $net] * $vdd}]
             if {abs($value - $wanted) > $state_share * $vdd || $value < -$rail_margin || $value > $vdd + $rail_margin} {
                 error "$what: $net solved at [format %.3f $value] V in state $code, where the state gives [format %.2f $wanted] V"
+            }
+        }
+        dict for {code levels} $expected {
+            if {![dict exists $leakage $code]} {
+                error "$what: no leakage in sleep state $code"
+            }
+            foreach net [dict keys $levels] {
+                if {"$code $net" ni $seen} {
+                    error "$what: no level of $net in sleep state $code"
+                }
             }
         }
     }

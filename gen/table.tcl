@@ -385,7 +385,8 @@ proc ks::check_pin_access {pin position wires} {
     }
 }
 
-# A domino cell splits into its dynamic stage and its output inverter, each device in one part
+# Parts of a cell, a domino cell's being its dynamic stage and output inverter, each
+# holding whole groups and every device once
 proc ks::check_parts {path table names} {
     if {[catch {dict size [dict get $table parts]}]} {
         error "cell table $path: parts is not a dict"

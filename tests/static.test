@@ -133,10 +133,35 @@ test static-log-level-off {a sleep state solved with Y low where it must be high
     outcome {ks::static_figures $records 0 $xor2 1.8 test}
 } -match glob -result {*Y solved at 0.160 V in state lh, where the state gives 1.80 V*}
 
+# the levels of a full solution in both sleep states, with Y in lh given as asked
+proc sleep_log {name y_low} {
+    set lines [list "KS start"]
+    foreach code {lh hh} an {1.8 0.0} y [list $y_low 0.0] {
+        lappend lines "KS leak $code 0 1e-12 2e-12" "KS level $code 0 AN $an" "KS level $code 0 BN 0.0" "KS level $code 0 Y $y"
+    }
+    lappend lines "KS end"
+    return [write_log $name [join $lines \n]]
+}
+
 test static-log-level-edge {a level just inside 10% of the supply passes} -body {
-    set records [ks::read_static_log [write_log edge "KS start\nKS leak lh 0 1e-12 2e-12\nKS level lh 0 Y 1.621\nKS end"] {core b_inverter}]
+    set records [ks::read_static_log [sleep_log edge 1.621] {core b_inverter}]
     dict get [ks::static_figures $records 0 $xor2 1.8 test] leakage
-} -result {lh {core 1.8 b_inverter 3.6}}
+} -result {lh {core 1.8 b_inverter 3.6} hh {core 1.8 b_inverter 3.6}}
+
+test static-log-level-past {a level just past 10% of the supply fails} -body {
+    set records [ks::read_static_log [sleep_log past 1.619] {core b_inverter}]
+    outcome {ks::static_figures $records 0 $xor2 1.8 test}
+} -match glob -result {*Y solved at 1.619 V in state lh*}
+
+test static-log-state-missing {a log without one sleep state fails} -body {
+    set records [ks::read_static_log [write_log state "KS start\nKS leak lh 0 1e-12 2e-12\nKS level lh 0 AN 1.8\nKS level lh 0 BN 0\nKS level lh 0 Y 1.8\nKS end"] {core b_inverter}]
+    outcome {ks::static_figures $records 0 $xor2 1.8 test}
+} -match glob -result {*no leakage in sleep state hh*}
+
+test static-log-level-missing {a sleep state whose levels were not printed fails} -body {
+    set records [ks::read_static_log [write_log unlevelled "KS start\nKS leak lh 0 1e-12 2e-12\nKS leak hh 0 1e-12 2e-12\nKS end"] {core b_inverter}]
+    outcome {ks::static_figures $records 0 $xor2 1.8 test}
+} -match glob -result {*no level of AN in sleep state lh*}
 
 test static-log-no-leakage {a leakage that ngspice left empty fails} -body {
     outcome {ks::read_static_log [write_log empty "KS start\nKS leak lh 0 1e-12\nKS end"] {core b_inverter}}
@@ -215,6 +240,14 @@ test static-table-parts {a group split across the two parts fails} -body {
 test static-table-fall-only {a falling-only device that the cell does not have fails} -body {
     outcome {ks::read_table [variant_table "fall_only {MP2 MN4 MPB}" "fall_only {MP2 MN4 MPX}"] $::template}
 } -match glob -result {*fall_only names MPX, which is no device*}
+
+test static-table-one-part {parts with a single part fail} -body {
+    outcome {ks::read_table [variant_table "        b_inverter {MNB MPB}\n" ""] $::template}
+} -match glob -result {*parts must split the cell in two or more*}
+
+test static-table-parts-garbled {parts that are not a dict fail} -body {
+    outcome {ks::read_table [variant_table "b_inverter {MNB MPB}" "b_inverter"] $::template}
+} -match glob -result {*parts is not a dict*}
 
 # placement
 

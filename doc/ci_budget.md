@@ -24,6 +24,18 @@ The whole run was timed on cores 0 and 1 while the jobs above ran one by one on 
 
 Characterisation takes 9.4 of its 13 minutes with six of the twelve cells drawn, on the netlists with wire resistance, and xor2_1 is the longest of them (below), so it is the row to watch when the second group is drawn. The margin benches take 3.2 minutes with the pictures and datasheets, a little over their 3, and charge_share now runs ten transients at each corner where it ran one. The routed block takes 13 s of its 4 minutes. signoff takes 2.2 of its 22 minutes, with the routed block's DRC and LVS and the fault block_gaps_unfilled, which runs the flow again. The assigner and its studies take 1.4 of their 4 minutes. The unit tests take 1.0 minute.
 
+## At commit 2e5effc
+
+xor2_1 was redrawn with MP2 high-Vth, xor2_1_mixed was added, and a static cell's characterisation window now allows 120 ps per fF of load where it allowed 40, because the A-rising arc of xor2_1 with B low did not reach 80% of its swing into 0.12 pF at ss within the old window (design review, DR48). These rows were timed on a clean clone of 2e5effc pinned to cores 2 and 3 while the whole CI run used cores 0 and 1, so they share the machine with it.
+
+| job | command | time on 2 cores |
+|---|---|---|
+| characterisation at three corners, Liberty and Verilog | `make -j2 char` | 1295.4 s |
+| static Vth assigner, xor2_1 (eight part decks, two whole-cell decks) | `make -j2 build/assign/xor2_1_mixed.tcl` | 133.0 s |
+| whole CI run, at 2e5effc | `bash .ci/run` (make test) | 1900 s |
+
+Characterisation now takes 21.6 minutes, over its 13. One first pass of xor2_1 at tt takes 229 s on one core, against 121 s with the domino cells' step rule (a largest step of 2 ps with the fastest slew, where the static rule allows 0.83 ps). That rule moved xor2_1's delays by at most 0.35% and its slews by at most 0.9%, but its supply charge by up to 3.7%, so we have not taken it for static cells.
+
 ## Characterisation per cell and corner
 
 Each pass is one ngspice process on one core (`taskset -c 2`), run again from the decks of the clean build at 082a118 above. The first pass simulates the base grid of 7 slews by 7 loads with the midpoint probes, and the second only the points that the refined grid adds, with the leakage states.
