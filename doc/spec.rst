@@ -518,7 +518,7 @@ A static cell, such as a nand2, takes the same steps without the ``[[cell]]`` ta
 The cell table
 ~~~~~~~~~~~~~~
 
-A table is a Tcl script that returns one dict, and the generator reads it in a safe interpreter, so a table can only give values. Between them, the tables of dom_ao21_1_fast, inv_1 and tap_1 use every key below.
+A table is a Tcl script that returns one dict, and the generator reads it in a safe interpreter, so a table can only give values. Between them, the tables of dom_ao21_1_fast, xor2_1, inv_1 and tap_1 use every key below.
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +551,11 @@ A table is a Tcl script that returns one dict, and the generator reads it in a s
    * - ``groups``
      - each diffusion group by its name, with the keys in the table after that. The devices of a group share one model, so a group has one Vth
    * - ``parts``
-     - domino cells: ``dynamic`` and ``inverter``, the devices of the dynamic stage and of the output inverter. Every device is in exactly one of them, and no group spans both. The assigner chooses the Vth of each part's groups
+     - domino cells: ``dynamic`` and ``inverter``, the devices of the dynamic stage and of the output inverter. A static cell with a ``domino_input`` names its own, two or more (xor2_1: ``core`` and ``b_inverter``). Every device is in exactly one part, and no group spans two. The assigner chooses the Vth of each part's groups
+   * - ``domino_input``
+     - optional, static cells: the input that a domino output drives. Only its rising arcs are critical, and the static assigner takes the cell's sleep states with it high
+   * - ``fall_only``
+     - optional, with ``domino_input``: the devices that switch only as that input falls. The static assigner measures the falling arcs against the drawn cell with them fast, and the datasheet gives the slow-down
    * - ``gates``
      - each net with a poly contact at ``{x y}`` or ``{x y tall}``, fed by a horizontal poly bar from the nearest gate of that net. A wide contact, the default, has its poly and li1 overlaps left and right and must sit where a gate of that net runs. A tall one has them above and below and may sit past the ends of the gates, and the nearest gate then runs on to it
    * - ``wires``
