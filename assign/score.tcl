@@ -25,9 +25,8 @@ proc ks::figure {value what} {
 }
 
 # Records as a dict: kind -> list of word lists; a short record is padded with empty
-# fields (no crossing), a long one is garbled
-proc ks::read_assign_log {path} {
-    set fields {arc 4 precharge 2 leak 5 hold 3 evaluate 5 share 2}
+# fields (no crossing), a long one is garbled. fields gives each kind's field count.
+proc ks::read_assign_log {path {fields {arc 4 precharge 2 leak 5 hold 3 evaluate 5 share 2}}} {
     set records [dict create]
     foreach words [ks::read_records $path] {
         set kind [lindex $words 0]

@@ -150,25 +150,10 @@ proc ks::static_deck {path template variants corner pdk_root options params bloc
     ks::write_text $path [join $lines \n]
 }
 
-# Records as a dict kind -> list of word lists; a missing measure leaves its field empty
+# Records of a static deck; every kind is there, if only empty
 proc ks::read_static_log {path parts} {
-    set fields [dict create arc 3 leak [expr {2 + [llength $parts]}] level 4]
-    set records [dict create]
-    foreach words [ks::read_records $path] {
-        set kind [lindex $words 0]
-        if {![dict exists $fields $kind]} {
-            error "ngspice output $path: unknown record 'KS [join $words]'"
-        }
-        set words [lrange $words 1 end]
-        if {$kind eq "arc" && [llength $words] == 2} {
-            lappend words ""
-        }
-        if {[llength $words] != [dict get $fields $kind]} {
-            error "ngspice output $path: garbled record 'KS $kind [join $words]'"
-        }
-        dict lappend records $kind $words
-    }
-    foreach kind {arc leak} {
+    set records [ks::read_assign_log $path [dict create arc 3 leak [expr {2 + [llength $parts]}] level 4]]
+    foreach kind {arc leak level} {
         if {![dict exists $records $kind]} {
             dict set records $kind {}
         }
@@ -212,7 +197,7 @@ proc ks::static_figures {records k table vdd what} {
             dict set expected [ks::state_code $state] [ks::checked_levels $table $state]
         }
         set seen {}
-        foreach record [expr {[dict exists $records level] ? [dict get $records level] : {}}] {
+        foreach record [dict get $records level] {
             lassign $record code index net value
             if {$index != $k} continue
             lappend seen "$code $net"

@@ -164,8 +164,9 @@ test static-log-level-missing {a sleep state whose levels were not printed fails
 } -match glob -result {*no level of AN in sleep state lh*}
 
 test static-log-no-leakage {a leakage that ngspice left empty fails} -body {
-    outcome {ks::read_static_log [write_log empty "KS start\nKS leak lh 0 1e-12\nKS end"] {core b_inverter}}
-} -match glob -result {*garbled record 'KS leak lh 0 1e-12'*}
+    set records [ks::read_static_log [write_log empty "KS start\nKS leak lh 0 1e-12\nKS end"] {core b_inverter}]
+    outcome {ks::static_figures $records 0 $xor2 1.8 test}
+} -match glob -result {*no leakage of b_inverter in state lh*}
 
 # the assigner's figures against a hand-written deck
 
