@@ -41,6 +41,10 @@ NAND2 := $(BENCHES) assign/nand2.tcl assign/study.tcl study/nand2/nand2.tcl
 SIZING := $(BENCHES) $(wildcard study/sizing/*.tcl) $(SIZED:%=cells/%.tcl)
 EXTRACTION := $(BENCHES) assign/assign.tcl $(wildcard study/extracted/*.tcl) char/extraction.tcl
 XOR2_RUNS := build/study/xor2/delay/ngspice.txt build/study/xor2/leakage/ngspice.txt
+SLEEP_CELLS := dom_and2_1_fast dom_and2_1_mixed dom_ao21_1_fast dom_ao21_1_mixed dom_or2_1_fast dom_or2_1_mixed xor2_1 xor2_1_mixed inv_1
+SLEEP_OPS := sleep r1 r2 r3 r4 dr42 sleep_ss low
+SLEEP := study/sleep/block.tcl study/sleep/params.tcl $(DECKS) char/switch.tcl char/libread.tcl
+SLEEP_SEARCH := $(SLEEP) study/sleep/run.tcl study/sleep/page.tcl gen/diffusion.tcl assign/netlist.tcl
 TB := tb/adder8.tcl tb/adder8_tb.v rtl/adder8.v gen/table.tcl $(wildcard verilog/*.v)
 DATASHEET := char/datasheet.tcl char/switch.tcl char/libread.tcl char/layout_png.py char/corners.tcl char/deck.tcl gen/table.tcl template/ks12t.tcl $(LIMITS) char/extraction.tcl
 
@@ -57,12 +61,14 @@ STUDIES := $(ASSIGNED:%=build/assign/vth_%.md) $(STATIC:%=build/assign/vth_%.md)
 SIZING_PAGE := build/study/sizing.md
 MARGINS_PAGE := build/study/margins.md
 BLOCK_PAGE := build/block/block.md
-BUILT := $(BUILT_LEF) $(LIBS) $(VERILOG) $(DATASHEETS) $(PNGS) $(MIXED) $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(BLOCK_PAGE)
+SLEEP_PAGE := build/study/sleep.md
+BUILT := $(BUILT_LEF) $(LIBS) $(VERILOG) $(DATASHEETS) $(PNGS) $(MIXED) $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(BLOCK_PAGE) \
+	$(SLEEP_PAGE)
 
 # source files of a rule, which a generated page names by their digest
 sources = $(sort $(filter-out build/%,$^))
 
-.PHONY: all cells char assign studies margins block built views probes tb xor2-topology test unit signoff clean
+.PHONY: all cells char assign studies margins sleep block built views probes tb xor2-topology test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 .SECONDARY:
@@ -77,9 +83,11 @@ char: $(LIBS) $(VERILOG)
 
 assign: $(MIXED) $(STUDIES)
 
-studies: $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE)
+studies: $(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(SLEEP_PAGE)
 
 margins: $(MARGINS_PAGE)
+
+sleep: $(SLEEP_PAGE)
 
 tb: build/tb/adder8_block.txt
 
@@ -96,7 +104,7 @@ views: built
 	mkdir -p doc/studies lib verilog doc/datasheets
 	$(call copy_changed,$(BUILT_LEF),lef)
 	$(call copy_changed,$(MIXED),cells)
-	$(call copy_changed,$(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(BLOCK_PAGE),doc/studies)
+	$(call copy_changed,$(STUDIES) $(SIZING_PAGE) $(MARGINS_PAGE) $(BLOCK_PAGE) $(SLEEP_PAGE),doc/studies)
 	$(call copy_changed,$(LIBS),lib)
 	$(call copy_changed,$(VERILOG),verilog)
 	$(call copy_changed,$(DATASHEETS) $(PNGS),doc/datasheets)
@@ -110,7 +118,11 @@ EXTRACTED_RUNS := $(EXTRACTED:%=build/study/extracted/%/ngspice.txt)
 STATIC_PART_RUNS := $(foreach cell,$(STATIC),$(STATIC_DECKS:%=build/assign/$(cell)/part_%/ngspice.txt))
 STATIC_CELL_RUNS := $(foreach cell,$(STATIC),build/assign/$(cell)/cell_score/ngspice.txt build/assign/$(cell)/cell_slow/ngspice.txt)
 ASSIGN_RUNS += $(STATIC_PART_RUNS) $(STATIC_CELL_RUNS)
-NGSPICE_RUNS := $(CHAR_RUNS) $(ASSIGN_RUNS) $(SIZING_RUNS) $(EXTRACTED_RUNS) $(XOR2_RUNS) build/assign/nand2/ngspice.txt
+SLEEP_CHOICE := tt_025C_1v80 ff_100C_1v95
+SLEEP_CELL_RUNS := $(foreach corner,$(SLEEP_CHOICE),$(SLEEP_CELLS:%=build/study/sleep/cell/$(corner)/%/ngspice.txt))
+SLEEP_RUNS := $(SLEEP_CELL_RUNS) $(SLEEP_OPS:%=build/study/sleep/op_%/ngspice.txt) \
+	build/study/sleep/floor_tt/ngspice.txt build/study/sleep/floor_ss/ngspice.txt
+NGSPICE_RUNS := $(CHAR_RUNS) $(ASSIGN_RUNS) $(SIZING_RUNS) $(EXTRACTED_RUNS) $(XOR2_RUNS) $(SLEEP_RUNS) build/assign/nand2/ngspice.txt
 
 $(NGSPICE_RUNS): %/ngspice.txt: %/deck.sp
 	@echo "ngspice $(subst /, ,$(patsubst build/%/ngspice.txt,%,$@))"
@@ -272,6 +284,39 @@ build/study/margins/evaluate/mismatch/sim.txt: benches/evaluate.sp $(MARGIN_INPU
 $(MARGINS_PAGE): $(MARGIN_SIMS) study/margins/run.tcl char/corners.tcl $(GEN) $(MARGIN_BENCHES:%=benches/%.sp) \
 		$(SPICE_CONFIG) $(LIMITS) $(CELLS:%=cells/%.tcl)
 	KS_INPUTS='$(sources)' tclsh study/margins/run.tcl page $@
+
+# The sleep study: each cell's leakage states at schematic level, the search over the
+# block's vectors, the block's operating points on the extracted cells and the
+# domino floor by device, then the page
+build/study/sleep/cell/%/deck.sp: cells/$$(notdir $$*).tcl $(SLEEP_SEARCH)
+	tclsh study/sleep/run.tcl cell-deck $(notdir $*) $(patsubst %/,%,$(dir $*)) $(@D)
+
+build/study/sleep/search.tcl: $(SLEEP_CELL_RUNS) $(LIBS) $(SLEEP_SEARCH) \
+		block/adder8_block.v $(CELLS:%=cells/%.tcl) $(SLEEP_CELLS:%=cells/%.tcl) $(ASSIGNED:%=build/assign/vth_%.md)
+	tclsh study/sleep/run.tcl search $@
+
+build/study/sleep/op_%/deck.sp: build/study/sleep/search.tcl build/extracted/stamp study/sleep/blockop.tcl $(SLEEP) \
+		block/adder8_block.v $(CELLS:%=cells/%.tcl)
+	tclsh study/sleep/blockop.tcl deck $* $(@D)
+
+build/study/sleep/blockop.tcl: $(SLEEP_OPS:%=build/study/sleep/op_%/ngspice.txt) build/study/sleep/search.tcl \
+		$(LIBS) study/sleep/blockop.tcl $(SLEEP)
+	tclsh study/sleep/blockop.tcl results $@
+
+SLEEP_FLOOR := $(SLEEP) study/sleep/floor.tcl assign/params.tcl assign/bench.tcl $(CELLS:%=cells/%.tcl) \
+	$(CELLS:%=schematics/%.spice)
+
+build/study/sleep/floor_%/deck.sp: $(SLEEP_FLOOR)
+	tclsh study/sleep/floor.tcl deck $* $(@D)
+
+build/study/sleep/floor.tcl: build/study/sleep/floor_tt/ngspice.txt build/study/sleep/floor_ss/ngspice.txt \
+		build/lib/keeperslice__$(TYPICAL).lib $(SLEEP_FLOOR)
+	tclsh study/sleep/floor.tcl results $(filter %/ngspice.txt,$^) $@
+
+$(SLEEP_PAGE): build/study/sleep/search.tcl build/study/sleep/blockop.tcl build/study/sleep/floor.tcl \
+		$(SLEEP_SEARCH) $(SLEEP_FLOOR) study/sleep/blockop.tcl block/adder8_block.v $(SLEEP_CELLS:%=cells/%.tcl) \
+		$(LIBS) $(ASSIGNED:%=build/assign/vth_%.md)
+	KS_INPUTS='$(sources) $(LIBS) $(ASSIGNED:%=build/assign/vth_%.md)' tclsh study/sleep/run.tcl page $@
 
 # The two xor2_1 forms at schematic level, whose figures doc/spec.rst quotes
 build/study/xor2/%/deck.sp: study/xor2/%.sp study/xor2/forms.sp

@@ -45,9 +45,11 @@ proc ks::read_assign_log {path {fields {arc 4 precharge 2 leak 5 hold 3 evaluate
     return $records
 }
 
-# Mean leakage power (pW) of each part of one variant, per clock phase and overall
+# Mean leakage power (pW) of each part of one variant, per clock phase and overall, and
+# the state with CLK and every data input high (X discharged)
 proc ks::leakage_means {records variant vdd} {
     set sums [dict create 0 {0.0 0.0 0} 1 {0.0 0.0 0}]
+    set result [dict create]
     foreach record [dict get $records leak] {
         lassign $record phase state index dynamic inverter
         if {$index != $variant} continue
@@ -56,11 +58,13 @@ proc ks::leakage_means {records variant vdd} {
         if {$dynamic eq "none" || $inverter eq "none"} {
             error "ngspice output: no leakage for variant $variant in state $state"
         }
+        if {$phase == 1 && [regexp {^h+$} $state]} {
+            dict set result discharged [list [expr {$dynamic * $vdd * 1e12}] [expr {$inverter * $vdd * 1e12}]]
+        }
         lassign [dict get $sums $phase] sum_dynamic sum_inverter count
         dict set sums $phase [list [expr {$sum_dynamic + $dynamic * $vdd * 1e12}] \
             [expr {$sum_inverter + $inverter * $vdd * 1e12}] [incr count]]
     }
-    set result [dict create]
     set total_dynamic 0.0
     set total_inverter 0.0
     set total_count 0

@@ -73,7 +73,8 @@ proc ks::write_study {path summary note} {
     lappend lines "## Whole cells" ""
     lappend lines "The fast cell's critical arc is [ks::f1 $reference] ps, so the penalty allows [ks::f1 [expr {$reference * (1 + $penalty / 100.0)}]] ps." ""
     set shares [dict exists $fast figure share]
-    lappend lines "| variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) |[expr {$shares ? { worst droop (%) |} : {}}] result |" "|---|---|---|---|---|---|---|---|---|---|[expr {$shares ? {---|} : {}}]---|"
+    lappend lines "The sleep column is the state with CLK and every data input high, where X is discharged." ""
+    lappend lines "| variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | leakage, sleep (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) |[expr {$shares ? { worst droop (%) |} : {}}] result |" "|---|---|---|---|---|---|---|---|---|---|---|[expr {$shares ? {---|} : {}}]---|"
     foreach item $confirmed {
         set figure [dict get $item figure]
         set arcs {}
@@ -84,6 +85,10 @@ proc ks::write_study {path summary note} {
         lassign [ks::critical_arc $arcs] arc delay
         set low [tcl::mathop::+ {*}[dict get $figure leakage phase0]]
         set high [tcl::mathop::+ {*}[dict get $figure leakage phase1]]
+        if {![dict exists $figure leakage discharged]} {
+            error "variant [dict get $item code]: no leakage with CLK and every data input high"
+        }
+        set discharged [tcl::mathop::+ {*}[dict get $figure leakage discharged]]
         if {[dict get $item code] eq "fast"} {
             set result "reference"
         } elseif {[llength [dict get $item failures]] > 0} {
@@ -96,7 +101,7 @@ proc ks::write_study {path summary note} {
             set result "leakier than the chosen"
         }
         set share [expr {$delay eq "none" ? "none" : [format %+.1f%% [expr {($delay / $reference - 1) * 100}]]}]
-        lappend lines "| [dict get $item code] | $arc | [ks::f1 $delay] | $share | [ks::f1 [dict get $figure precharge]] | [ks::f3 $low] | [ks::f3 $high] | [ks::f3 [dict get $item leakage]] | [ks::f1 [dict get $figure hold]] | [ks::f1 [dict get $figure evaluate]] |[expr {$shares ? " [ks::f1 [tcl::mathfunc::max {*}[dict values [dict get $figure share]]]] |" : {}}] $result |"
+        lappend lines "| [dict get $item code] | $arc | [ks::f1 $delay] | $share | [ks::f1 [dict get $figure precharge]] | [ks::f3 $low] | [ks::f3 $high] | [ks::f3 $discharged] | [ks::f3 [dict get $item leakage]] | [ks::f1 [dict get $figure hold]] | [ks::f1 [dict get $figure evaluate]] |[expr {$shares ? " [ks::f1 [tcl::mathfunc::max {*}[dict values [dict get $figure share]]]] |" : {}}] $result |"
     }
 
     # choice

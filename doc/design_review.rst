@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, DR28 from signoff's arcs check on dom_and2_1_mixed, DR29 to DR31 from the first runs of the block flow, DR32 to DR41 from running the central cells and the routed block again from a clean clone against independent ngspice decks, a reading of the layouts, a timing run of the block and a newcomer's build, DR42 to DR45 from a reading of the plan's sections changed after that, with short ngspice runs on the extracted cells, and DR46 to DR48 from the xor2_1 redraw, the static assigner's first runs and the characterisation of the redrawn cell.
+The plan for keeperslice was examined before any design work, by reading it and by short runs of ngspice, Magic, OpenROAD and Icarus on concrete cases at the worst corner. Each row below is a fault shown on such a case, with its fix and the test or run that covers it. DR1 to DR11 come from that first round. R2-1 comes from a second reading of the plan in which the cases were worked out on paper and nothing was simulated. DR12 to DR19 come from running the first landing (template, inv_1, tap_1, the characteriser and the assigner) again from a clean clone against independent decks and an OpenROAD probe, DR20 to DR24 from a reading of the sections changed after it, with short ngspice runs, DR25 to DR27 from Magic's DRC on the first drafts of dom_ao21_1, DR28 from signoff's arcs check on dom_and2_1_mixed, DR29 to DR31 from the first runs of the block flow, DR32 to DR41 from running the central cells and the routed block again from a clean clone against independent ngspice decks, a reading of the layouts, a timing run of the block and a newcomer's build, DR42 to DR45 from a reading of the plan's sections changed after that, with short ngspice runs on the extracted cells, DR46 to DR48 from the xor2_1 redraw, the static assigner's first runs and the characterisation of the redrawn cell, and DR49 to DR53 from a review of the sleep study's rules with short runs of its own code, ngspice and an exhaustive search.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +101,8 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - The leakage score averages both clock phases. With CLK high and X discharged, dom_and2_1 fast and mixed leak alike (8.17 pW), so the mixed cell's 16.8% evaluate penalty buys nothing in that state, and the three mixed cells differ from the fast ones only in the output pfet.
      - high
      - The sleep study measures three states per cell and the discharging vector on the datapath and chooses by measurement. The study pages add each variant's leakage in the chosen state, and the comparison report says which cells the datapath uses and why.
-     - The sleep study and the comparison report.
-     - Open. It waits for the drawn domino cells.
+     - The sleep study page (Sleep leakage), the domino Vth assignment pages, and the comparison report.
+     - Partly fixed. The sleep study searches all 2^17 vectors of the block in each phase and picks a = b = 0xFF, cin = 1 with CLK high, where every domino instance has X discharged (0.277 nW at tt, 17.2 nW at ff_100C_1v95). Each domino Vth assignment page gives every whole cell's leakage with CLK and every data input high. The comparison report is open (DR20).
    * - DR15
      - The first block with its gaps left empty fails the kit's DRC 27 times (nwell.2a between the 0.19 um well overhangs, nwell.1 across flipped rows). Fillers placed after ``global_connect`` leave 1,422 supply pins unconnected, and a 5-row core fails PDN-0185.
      - high
@@ -143,8 +143,8 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - The xor2 analysis named one state (h = 0, c = 1), which holds only for s_i, while h_i sees (1, 1) with another B pfet off. With both B pfets fast, h_i leaks 129 pW and s_i 505 pW, and the eight h_i cells would leak five times as much as all 24 domino cells.
      - high
      - The sleep study lists every xor2 instance's state under the sleep vector, its off fast devices and the raised variant's leakage.
-     - The sleep study.
-     - Open. It waits for xor2_1.
+     - The sleep study page, section Static instances in the sleep state.
+     - Fixed. In the sleep state the h_i instances sit at A = B = 1 and the s_i instances at A = 0, B = 1. Only s7 (xor2_1) has a fast device off (MN1), and it leaks 5.72 pW there against 2.99 pW for xor2_1_mixed at tt.
    * - DR22
      - A page that names the last commit to change its inputs cannot equal its rebuild in the very commit that changes them.
      - medium
@@ -161,8 +161,8 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - A transient average against a DC operating point fails a factor-of-2 check in a stacked state, because a floating stack node takes about 1 ms to settle.
      - medium
      - One leakage figure is checked against a hand sum of the off devices' currents.
-     - The sleep study.
-     - Open. It waits for the sleep study.
+     - The sleep study's floor run, and tests/sleep_floor.test (the hand sum just inside and just past 10% in both directions).
+     - Fixed. In the discharged state of each drawn domino cell at tt, the off devices simulated alone at their own bias sum to the cell's leakage within 0.01%.
    * - DR25
      - Two devices that share a diffusion column, moved apart by more than 0.17 and less than 0.34 (0.47 of diffusion between the gates in the first draft of dom_ao21_1), leave two licon columns 0.01 apart and their li1 0.01 apart (licon.2, li.3).
      - high
@@ -227,20 +227,20 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - In the all-ones sleep state with CLK high the block leaks 3.34 nW at tt, 94% of it in the 16 xor2_1 instances, through fast devices that switch only as B falls (MP2, MN4 and the B inverter's pfet). B is a domino output, so it falls only in precharge.
      - high
      - Only the devices that conduct on a B-rising arc stay fast, and the assigner's xor2_1_mixed takes the rest.
-     - The study page Vth assignment of xor2_1, tests/static.test, and the sleep study for the block's figure.
-     - Fixed in the cells. xor2_1 keeps MN1, MN2, MP1, MP4 and MNB fast, and 15 of the 16 XOR instances take xor2_1_mixed. Summed from the instances' Liberty states at tt, the all-ones CLK-high block leaks 0.277 nW, 0.079 nW of it in the XOR instances. The sleep study, still pending, will give the block's figures.
+     - The study page Vth assignment of xor2_1, tests/static.test, and the sleep study page for the block's figure.
+     - Fixed in the cells. xor2_1 keeps MN1, MN2, MP1, MP4 and MNB fast, and 15 of the 16 XOR instances take xor2_1_mixed. Summed from the instances' Liberty states at tt, the all-ones CLK-high block leaks 0.277 nW, 0.079 nW of it in the XOR instances. The sleep study gives the same 0.277 nW from the instances' Liberty states and 0.279 nW from an ngspice operating point of the whole block on the extracted cells.
    * - DR36
      - The discharged domino state is a floor. 24 cells at 8.17 pW give 0.196 nW at tt, above the 0.163 nW of the hd adder's own cells, so the choice of Vth alone cannot bring the datapath to the hd figure.
      - medium
-     - The sleep study breaks the floor down by device. No fix is planned yet.
-     - The sleep study.
-     - Open. It waits for the sleep study.
+     - The sleep study breaks the floor down by device and tries one change to the device that carries most.
+     - The sleep study page, section The domino floor.
+     - Open, with no fix kept. At tt the floor is 8.22 pW per cell at schematic level, 49.5% of it in each of the two off hvt pfets on X (MPRE and MKEEP), nearly all gate-induced drain leakage, and 0.9% in the output nfet. MKEEP at l = 0.5 took dom_and2_1_mixed's floor to 5.28 pW and its evaluate arc at ss from 151 to 161 ps. The change is not kept. The floor run's sweep of that pfet alone shows the model's drain leakage stepping between length bins rather than falling with length (DR53), the keeper would be three times weaker with no keeper_hold or charge_share run, and the generator draws l = 0.15 only.
    * - DR37
      - A CLK-high state with the function false is bistable. X that was discharged stays below 0.22 V for at least 2 ms when the inputs fall afterwards, so the leakage of that state depends on its history.
      - low
      - The Liberty figure is the X-high state that a precharge leaves. The datasheets say so, and the sleep study states the entry sequence (apply the vector in precharge, raise CLK, stop it there).
-     - The domino datasheets, and the sleep study.
-     - Partly addressed. Liberty gives the X-high state, which the solution check holds it to, and each domino datasheet says so. The entry sequence waits for the sleep study.
+     - The domino datasheets, and the sleep study page (section Sleep state).
+     - Fixed. Liberty gives the X-high state, which the solution check holds it to, and each domino datasheet says so. The specification (section Sleep) and the sleep study state the entry sequence, and in the chosen sleep state every domino instance has X discharged, so none sits in a bistable state.
    * - DR38
      - The cell-table reader accepted a li1 wire that ran 11 um past a 1.38 um cell, and the GDS, MAG and LEF were written with it while the template-edge check passed.
      - medium
@@ -269,8 +269,8 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - Block operating points with CLK high had no nodesets and no state check. At tt, a = 0x18, b = 0x25, cin = 0 puts 7 of 8 carry X nodes low and gives 4.23 nW instead of 7.19 nW, and 11 of 12 random vectors land partly on the wrong branch.
      - high
      - Nodesets on every X and every domino Y from a logic evaluation of the vector, and each solved X and Y checked against it.
-     - The sleep study's block check, and the report's vector runs.
-     - Open. It waits for the sleep study and the report. The cells' own leakage states already have this check (DR34).
+     - The sleep study's block check, tests/sleep_blockop.test (case logs with an X solved on the other branch fail), and the report's vector runs.
+     - Fixed in the sleep study. Its block operating points (the sleep state at tt and ss, four seeded vectors and this vector at tt, and this vector with CLK low) set nodesets on all 24 X and 24 Y nodes and abstol 1e-15, check every solved X and output, and lie within 2% of the instance sums. The report's vector runs are open. The cells' own leakage states already have this check (DR34).
    * - DR43
      - The worst B-rising arc of xor2_1 (A = 0, Y rising) conducts through MP1, a high-Vth pfet gated by the steady A. Making it fast takes the arc from 182.8 to 170.8 ps at tt and from 260.6 to 238.9 ps at ss, so a rule that names only the switching devices measures its bound against a cell that already carries this loss.
      - medium
@@ -281,8 +281,8 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - A rule that takes the fast cell wherever the mixed one saves no leakage in the sleep state always picks fast in the all-ones state, where both leak alike, while fast g and p cells add 3.3 to 6.0 nW at tt over random CLK-high vectors for one stage of delay on bit 0.
      - medium
      - The choice weighs every reported figure together and gives the delay gained beside the leakage cost.
-     - The sleep study, and the comparison report.
-     - Open. It waits for the sleep study.
+     - The sleep study page (section Fast or mixed), tests/sleep.test (the choice with unequal costs in both orders, a tie, and a combination just past the sleep tie), and the comparison report.
+     - Fixed in the sleep study. Of every combination of the cells of g, p and c, the block takes the one of least leakage added over every vector in both phases less the delay gained on the longest chain at 10 ps per nW (specification, section Sleep). The carry stays fast (131 ps for 3.25 nW at tt), g stays mixed (a fast g gains nothing while p is later, for 3.79 nW), and p favours dom_or2_1_mixed, 18.7 ps faster on the chain than dom_ao21_1_mixed at the same leakage.
    * - DR45
      - The 10%-of-VDD state check alone cannot catch the 3.4% error of DR34, because that state's function is true and its solution was right (X at -0.18 uV, Y at 1.80136 V). The cause is ngspice's default abstol of 1 pA against a 4.5 pA supply current, and with abstol at 1e-15 A the same deck gives 8.169 pW.
      - medium
@@ -307,3 +307,33 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - A static window allows 120 ps per fF, about four time constants of that pull-up (near 28 kOhm).
      - tests/domino.test (domino-window), and characterisation of xor2_1 and xor2_1_mixed at ss_100C_1v60.
      - Fixed.
+   * - DR49
+     - The first fast-or-mixed rule counted g and p of bit 0 as one stage each of the carry chain and moved one role at a time. They are parallel branches into carry0, so a fast g gains nothing while p is later (16.0 ps claimed), a fast or2 p gains 22.1 ps and not 32.8 ps once g limits, and at 4 ps per nW the rule would have taken a fast g with a fast or2 p for a cost of -5.5 nW where the true cost is -1.7 nW.
+     - medium
+     - The chain delay takes the later of the two branches into carry0, each on its own arc, and every combination of the roles' cells is scored together (specification, section Sleep).
+     - tests/sleep.test (chain-p-later, chain-g-later, chain-tie and the combination cases), and the sleep study page.
+     - Fixed. The choice is unchanged at 10 ps per nW.
+   * - DR50
+     - The sleep state was picked among the least state of each clock level at each corner and the all-ones vector, which holds here but not by construction. A vector that is least at neither corner (a = 0xBF, b = 0xFF, cin = 1 lies 6.1% above at the worse corner) could win the rule without being a candidate.
+     - low
+     - The rule runs over every state at both clock levels.
+     - tests/sleep.test (minimax-small, its swapped and reversed cases and minimax-tie), and the sleep study page.
+     - Fixed. The all-ones vector with CLK high wins, 3.7% above the least state at tt and the least at ff.
+   * - DR51
+     - The fast-or-mixed cost weighs leakage at tt only, while eight fast carry cells leak about 1.2 uW more than mixed ones over random vectors at ff_100C_1v95 against 3.25 nW at tt.
+     - medium
+     - The specification names tt as the corner of the rate and says why, and the page gives every combination's mean at ff_100C_1v95 beside it.
+     - The sleep study page, section Fast or mixed.
+     - Addressed in the specification and the page. The rate stays at tt.
+   * - DR52
+     - The whole-block check covered only the sleep state and four random vectors at tt with CLK high, and not the vector of DR42, ss or CLK low, while the CLK-low mean is half of every cost.
+     - low
+     - The check adds the DR42 vector with CLK high and with CLK low at tt, and the sleep state at ss_100C_1v60.
+     - The sleep study's block check and tests/sleep_blockop.test.
+     - Fixed.
+   * - DR53
+     - The floor trial (MKEEP at l = 0.5) cut the floor by 36%, but a lone hvt pfet's drain leakage in the model steps between length bins (the same at l = 0.18 and 0.25, higher at 0.8 and 1.0 than at 0.5), and no keeper margin was run with the weaker keeper.
+     - low
+     - The floor run sweeps the lone device's length and the page gives the sweep beside the trial. The change is not kept (DR36).
+     - The sleep study page, section The domino floor.
+     - Fixed in the page.

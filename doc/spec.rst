@@ -425,6 +425,40 @@ A static cell whose input is a domino output names that input in its table (``do
      - every variant keeps the drawn placement, which the assigner checks before it writes the table
      - the mixed cell is drawn from the drawn cell's wires
 
+Sleep
+-----
+
+The block sleeps with its clock stopped in the state that the sleep study (``study/sleep/``) picks from the Liberty states of the drawn cells. A CLK-high state is entered by applying the sleep vector while CLK is low, raising CLK and stopping it there, and the inputs are held until the clock starts again. A domino cell whose function is false in such a state holds X high, which is the state its Liberty figure stands for. The study's settings live in ``study/sleep/params.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - item
+     - value
+     - reason
+   * - block leakage
+     - the sum of every instance's Liberty state for the vector and clock level
+     - each state is an operating point of the extracted cell, checked against the state it stands for
+   * - sleep state
+     - over all 2^17 vectors at both clock levels, the state whose leakage lies least above the least state of tt_025C_1v80 and of ff_100C_1v95, taken at the worse of the two
+     - one vector must serve a cool and a hot chip
+   * - whole-block check
+     - ngspice operating points of the block on the extracted cells, within 2% of the sum: the sleep state at tt_025C_1v80 and ss_100C_1v60, four vectors drawn with a fixed seed and the vector of design review DR42 with CLK high at tt_025C_1v80, and that vector with CLK low
+     - each sets abstol to 1e-15 A and nodesets on every X and every domino Y from a logic evaluation, and every solved X and output must lie within 10% of VDD of its level. Without the nodesets ngspice lands on the wrong branch (design review DR42)
+   * - domino floor
+     - each device's share of the discharged state at tt_025C_1v80, and a hand sum of the off devices alone within 10% of the cell
+     - the floor sets the least the block can leak
+   * - fast or mixed
+     - of every combination of the cells that g, p and c may take, the one of least cost, where the cost is the leakage it adds (the mean over every vector of both clock levels at tt_025C_1v80) less the delay it takes off the longest domino chain at 10 ps per nW, among the combinations that leak no more than 0.1% above the block's own cells in the sleep state
+     - in the sleep state fast and mixed domino cells leak alike, so that state alone would always pick fast (design review DR44). The rate is the library's choice, taken at tt, where the library is compared with sky130_fd_sc_hd. At 10 ps per nW the carry cells, which the carry crosses eight times, are worth their leakage, and a fast g or p cell, which it crosses once at most, is not. The page gives every combination's figures, with the means at ff_100C_1v95 beside them
+   * - chain delay
+     - the sum of the assigner's arcs along the longest domino chain: g or p of bit 0 on its clock arc, carry0 on the arc of whichever of them is later, each later carry on its carry input
+     - g and p of bit 0 are parallel branches into carry0, so only the later one counts
+   * - schematic-level figures
+     - within 2% of Liberty in every state of a drawn cell at tt_025C_1v80
+     - the fast-or-mixed figures are at schematic level, so that the undrawn cells compare alike
+
 Routed block
 ------------
 

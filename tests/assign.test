@@ -238,14 +238,19 @@ test assign-log-no-crossing {an arc with no crossing reads as none, which no pen
     dict get [ks::arc_delays $records 0] A_B
 } -result {41.0 none}
 
-test leakage-means-exact {mean leakage per clock phase and over every state, with unequal counts, from currents in A at 2 V} -body {
+test leakage-means-exact {mean leakage per clock phase and over every state, with unequal counts, and the discharged state, from currents in A at 2 V} -body {
     set records [dict create leak {
         {0 ll 0 1e-12 0.5e-12} {0 lh 0 2e-12 0.5e-12} {0 hl 0 6e-12 2e-12}
         {1 ll 0 10e-12 3e-12} {1 hh 0 20e-12 5e-12} {1 ll 1 1e-9 1e-9}}]
     dict map {key pair} [ks::leakage_means $records 0 2.0] {
         lmap value $pair {format %.6g $value}
     }
-} -result {phase0 {6 2} phase1 {30 8} mean {15.6 4.4}}
+} -result {discharged {40 10} phase0 {6 2} phase1 {30 8} mean {15.6 4.4}}
+
+test leakage-means-no-discharged {without the state of every data input high and CLK high there is no discharged figure} -body {
+    set records [dict create leak {{0 hh 0 1e-12 0.5e-12} {1 hl 0 10e-12 3e-12}}]
+    dict exists [ks::leakage_means $records 0 2.0] discharged
+} -result 0
 
 # leakage against a second simulation
 

@@ -1,0 +1,5 @@
+* inv_1: its schematic devices under the ports of signoff extract, with no wiring
+.subckt inv_1 A Y VGND VPWR
+XMN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends inv_1

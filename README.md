@@ -2,7 +2,7 @@
 
 keeperslice is a SKY130 standard-cell library of footed domino gates with low sleep leakage. The cells sit on our own 12-track template (site `ks12t`, 0.46 x 4.08 um) and are built by a Tcl generator that runs inside Magic with the sky130A technology file. Each cell is described by one table in `cells/`, its devices come from the kit's gencell generators, and our own procedures place and wire them. The library will be tiled into a pitch-matched 8-bit adder datapath and compared with the same adder on sky130_fd_sc_hd.
 
-Today the library holds the template, the generator, the characteriser, `inv_1`, `tap_1`, the carry cells `dom_ao21_1_fast` and `dom_ao21_1_mixed`, the generate cell `dom_and2_1_mixed` and the static `xor2_1` and `xor2_1_mixed`, each with every view, an 8-bit adder block of these cells placed and routed by OpenROAD, the benches of the dynamic margins, the Vth assigner with its studies, and the tables of the other domino cells at schematic level. What is not built yet is listed, with its reason, in `signoff/pending`.
+Today the library holds the template, the generator, the characteriser, `inv_1`, `tap_1`, the carry cells `dom_ao21_1_fast` and `dom_ao21_1_mixed`, the generate cell `dom_and2_1_mixed` and the static `xor2_1` and `xor2_1_mixed`, each with every view, an 8-bit adder block of these cells placed and routed by OpenROAD, the benches of the dynamic margins, the Vth assigner with its studies, the sleep study, and the tables of the other domino cells at schematic level. What is not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Tools
 
@@ -32,6 +32,7 @@ make test     # builds the same, runs the tcltest unit tests, then signoff run s
 | doc/studies/margins.md | study/margins/run.tcl from `signoff sim` runs of the margin benches |
 | doc/datasheets/*.md, *.png | char/datasheet.tcl and char/layout_png.py |
 | doc/studies/block.md | block/report.tcl from the reports of the block flow |
+| doc/studies/sleep.md | study/sleep/run.tcl from the Liberty files, its own cell decks, the block's operating points (study/sleep/blockop.tcl) and the domino floor (study/sleep/floor.tcl) |
 
 Each generated page names its run by the make target and a SHA-256 digest of its source files, never by a commit, so a clean rebuild gives the committed file byte for byte and signoff's rebuilt check can compare every one of them. After `make` on a clean clone, `git status` is clean.
 

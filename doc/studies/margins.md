@@ -3,7 +3,7 @@
 
 Our four ngspice benches run the drawn cells on the netlists that signoff extracts from their layouts. keeper_hold stops CLK high for 100 us and takes the lowest level of the dynamic node X over every input state that leaves it high, and evaluate times X falling to 10% of VDD through each single pull-down path against the keeper. charge_share takes the droop of X when the top device of a stack opens onto a discharged inner node at the fastest input slew of the Liberty index, and min_supply runs every drawn cell through all eight input codes with a 5 ns evaluate phase and counts the outputs that differ from the Verilog function.
 
-Each bench prints a figure for every cell and, under the row's own name, the worst of them (the total, for min_supply), which signoff judges against the keeperslice specification (section Dynamic margins). The page is not written when a bench leaves out a drawn cell that its row covers. The figures here come from `make build/study/margins.md` on inputs with SHA-256 digest `fe9770bb5e26ab23`. For every cell we give its worst figure over the corners, temperatures and supplies that the row names, and where it occurs. Headroom is the limit minus the figure for a row with a maximum, and the figure minus the limit for a row with a minimum, in the row's unit, so a negative headroom means the row is missed.
+Each bench prints a figure for every cell and, under the row's own name, the worst of them (the total, for min_supply), which signoff judges against the keeperslice specification (section Dynamic margins). The page is not written when a bench leaves out a drawn cell that its row covers. The figures here come from `make build/study/margins.md` on inputs with SHA-256 digest `7cba6add7a3cc258`. For every cell we give its worst figure over the corners, temperatures and supplies that the row names, and where it occurs. Headroom is the limit minus the figure for a row with a maximum, and the figure minus the limit for a row with a minimum, in the row's unit, so a negative headroom means the row is missed.
 
 ## Binding rows
 

@@ -3,7 +3,7 @@
 
 The assigner starts from dom_and2_1_fast, the rule-based fast cell, and splits it into its dynamic stage and its output inverter. Every Vth choice of each part's diffusion groups is simulated at schematic level with the other part fast, with the source and drain geometry that the generator draws for that choice. A variant that breaks a dynamic margin or the precharge bound is rejected before any pruning. The survivors of each part are pruned on delay and leakage, every pair of survivors is simulated again as a whole cell, and the least leaky cell within the penalty becomes dom_and2_1_mixed.
 
-Figures come from `make build/assign/vth_dom_and2_1.md` on inputs with SHA-256 digest `097b67f2d1d74e26`, on the netlists that `assign/netlist.tcl` writes from the cell table.
+Figures come from `make build/assign/vth_dom_and2_1.md` on inputs with SHA-256 digest `34d8e6d985b18880`, on the netlists that `assign/netlist.tcl` writes from the cell table.
 
 Delays are at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews. Leakage is the mean over every input state with CLK low and with CLK high, at tt_025C_1v80. The precharge arc (CLK falling to Y falling) is at ss_100C_1v60 and must finish within 1.0 ns. The margins are the specification's keeper_hold (at least 95% at ff_100C_1v95), evaluate (at most 500 ps at ss_100C_1v60, -40 and 100 C) and, where the cell has a charge-sharing sequence, charge_share (at most 10%). The penalty on the critical arc is 20%. The minimum-supply row is not simulated here; signoff judges it on the drawn cells.
 
@@ -41,29 +41,31 @@ Adding the survivors' delays and leakages gives 20 pairs, of which 18 are not do
 
 The fast cell's critical arc is 96.6 ps, so the penalty allows 115.9 ps.
 
-| variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| fast | B_A | 96.6 | +0.0% | 392.6 | 546 | 412 | 479 | 100.0 | 119.8 | reference |
-| LLLHH/LS | B_A | 95.5 | -1.1% | 367.3 | 546 | 413 | 479 | 100.0 | 118.6 | leakier than the chosen |
-| LLLHH/LH | B_A | 111.5 | +15.4% | 361.9 | 3.97 | 6.29 | 5.13 | 100.0 | 124.3 | leakier than the chosen |
-| LLLHH/SS | B_A | 96.6 | +0.0% | 392.6 | 546 | 412 | 479 | 100.0 | 119.8 | leakier than the chosen |
-| LLLHH/SH | B_A | 112.8 | +16.8% | 386.9 | 3.97 | 5.93 | 4.95 | 100.0 | 125.5 | **chosen** |
-| LLSHH/LS | CLK_A_B | 104.2 | +7.9% | 371.4 | 545 | 413 | 479 | 100.0 | 121.7 | leakier than the chosen |
-| LLSHH/LH | CLK_A_B | 120.0 | +24.2% | 366.0 | 2.72 | 6.29 | 4.51 | 100.0 | 128.0 | over the penalty |
-| LLSHH/SS | CLK_A_B | 105.2 | +8.9% | 396.8 | 545 | 412 | 479 | 100.0 | 122.9 | leakier than the chosen |
-| LLSHH/SH | CLK_A_B | 121.2 | +25.5% | 391.1 | 2.72 | 5.93 | 4.33 | 100.0 | 129.3 | over the penalty |
-| SLLHH/LS | A_B | 106.5 | +10.3% | 369.6 | 546 | 412 | 479 | 100.0 | 127.9 | leakier than the chosen |
-| SLLHH/LH | A_B | 122.5 | +26.8% | 364.3 | 3.72 | 5.14 | 4.43 | 100.0 | 134.4 | over the penalty |
-| SLLHH/SS | A_B | 107.6 | +11.4% | 395.0 | 546 | 411 | 479 | 100.0 | 129.2 | leakier than the chosen |
-| SLLHH/SH | A_B | 123.8 | +28.2% | 389.2 | 3.72 | 4.78 | 4.25 | 100.0 | 135.8 | over the penalty |
-| SLSHH/LS | CLK_A_B | 108.1 | +11.9% | 373.4 | 545 | 412 | 478 | 100.0 | 131.1 | leakier than the chosen |
-| SLSHH/LH | CLK_A_B | 124.0 | +28.4% | 368.0 | 2.7 | 5.14 | 3.92 | 100.0 | 138.2 | over the penalty |
-| SLSHH/SS | CLK_A_B | 109.1 | +13.0% | 398.9 | 545 | 411 | 478 | 100.0 | 132.5 | leakier than the chosen |
-| SLSHH/SH | CLK_A_B | 125.4 | +29.8% | 393.1 | 2.7 | 4.78 | 3.74 | 100.0 | 139.8 | over the penalty |
-| SSSHH/LS | B_A | 112.3 | +16.2% | 375.6 | 545 | 411 | 478 | 100.0 | 144.3 | leakier than the chosen |
-| SSSHH/LH | B_A | 128.7 | +33.3% | 370.2 | 2.69 | 4.49 | 3.59 | 100.0 | 152.2 | over the penalty |
-| SSSHH/SS | B_A | 113.4 | +17.4% | 401.0 | 545 | 411 | 478 | 100.0 | 145.7 | leakier than the chosen |
-| SSSHH/SH | B_A | 130.2 | +34.7% | 395.2 | 2.69 | 4.13 | 3.41 | 100.0 | 153.9 | over the penalty |
+The sleep column is the state with CLK and every data input high, where X is discharged.
+
+| variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | leakage, sleep (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast | B_A | 96.6 | +0.0% | 392.6 | 546 | 412 | 8.17 | 479 | 100.0 | 119.8 | reference |
+| LLLHH/LS | B_A | 95.5 | -1.1% | 367.3 | 546 | 413 | 9.61 | 479 | 100.0 | 118.6 | leakier than the chosen |
+| LLLHH/LH | B_A | 111.5 | +15.4% | 361.9 | 3.97 | 6.29 | 9.61 | 5.13 | 100.0 | 124.3 | leakier than the chosen |
+| LLLHH/SS | B_A | 96.6 | +0.0% | 392.6 | 546 | 412 | 8.17 | 479 | 100.0 | 119.8 | leakier than the chosen |
+| LLLHH/SH | B_A | 112.8 | +16.8% | 386.9 | 3.97 | 5.93 | 8.17 | 4.95 | 100.0 | 125.5 | **chosen** |
+| LLSHH/LS | CLK_A_B | 104.2 | +7.9% | 371.4 | 545 | 413 | 9.61 | 479 | 100.0 | 121.7 | leakier than the chosen |
+| LLSHH/LH | CLK_A_B | 120.0 | +24.2% | 366.0 | 2.72 | 6.29 | 9.61 | 4.51 | 100.0 | 128.0 | over the penalty |
+| LLSHH/SS | CLK_A_B | 105.2 | +8.9% | 396.8 | 545 | 412 | 8.17 | 479 | 100.0 | 122.9 | leakier than the chosen |
+| LLSHH/SH | CLK_A_B | 121.2 | +25.5% | 391.1 | 2.72 | 5.93 | 8.17 | 4.33 | 100.0 | 129.3 | over the penalty |
+| SLLHH/LS | A_B | 106.5 | +10.3% | 369.6 | 546 | 412 | 9.61 | 479 | 100.0 | 127.9 | leakier than the chosen |
+| SLLHH/LH | A_B | 122.5 | +26.8% | 364.3 | 3.72 | 5.14 | 9.61 | 4.43 | 100.0 | 134.4 | over the penalty |
+| SLLHH/SS | A_B | 107.6 | +11.4% | 395.0 | 546 | 411 | 8.17 | 479 | 100.0 | 129.2 | leakier than the chosen |
+| SLLHH/SH | A_B | 123.8 | +28.2% | 389.2 | 3.72 | 4.78 | 8.17 | 4.25 | 100.0 | 135.8 | over the penalty |
+| SLSHH/LS | CLK_A_B | 108.1 | +11.9% | 373.4 | 545 | 412 | 9.61 | 478 | 100.0 | 131.1 | leakier than the chosen |
+| SLSHH/LH | CLK_A_B | 124.0 | +28.4% | 368.0 | 2.7 | 5.14 | 9.61 | 3.92 | 100.0 | 138.2 | over the penalty |
+| SLSHH/SS | CLK_A_B | 109.1 | +13.0% | 398.9 | 545 | 411 | 8.17 | 478 | 100.0 | 132.5 | leakier than the chosen |
+| SLSHH/SH | CLK_A_B | 125.4 | +29.8% | 393.1 | 2.7 | 4.78 | 8.17 | 3.74 | 100.0 | 139.8 | over the penalty |
+| SSSHH/LS | B_A | 112.3 | +16.2% | 375.6 | 545 | 411 | 9.61 | 478 | 100.0 | 144.3 | leakier than the chosen |
+| SSSHH/LH | B_A | 128.7 | +33.3% | 370.2 | 2.69 | 4.49 | 9.61 | 3.59 | 100.0 | 152.2 | over the penalty |
+| SSSHH/SS | B_A | 113.4 | +17.4% | 401.0 | 545 | 411 | 8.17 | 478 | 100.0 | 145.7 | leakier than the chosen |
+| SSSHH/SH | B_A | 130.2 | +34.7% | 395.2 | 2.69 | 4.13 | 8.17 | 3.41 | 100.0 | 153.9 | over the penalty |
 
 ## Choice
 

@@ -3,7 +3,7 @@
 
 The assigner starts from dom_ao21_1_fast, the rule-based fast cell, and splits it into its dynamic stage and its output inverter. Every Vth choice of each part's diffusion groups is simulated at schematic level with the other part fast, with the source and drain geometry that the generator draws for that choice. A variant that breaks a dynamic margin or the precharge bound is rejected before any pruning. The survivors of each part are pruned on delay and leakage, every pair of survivors is simulated again as a whole cell, and the least leaky cell within the penalty becomes dom_ao21_1_mixed.
 
-Figures come from `make build/assign/vth_dom_ao21_1.md` on inputs with SHA-256 digest `624dd8aba4328122`, on the netlists that `assign/netlist.tcl` writes from the cell table.
+Figures come from `make build/assign/vth_dom_ao21_1.md` on inputs with SHA-256 digest `ebe4db71e11fec2c`, on the netlists that `assign/netlist.tcl` writes from the cell table.
 
 Delays are at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews. Leakage is the mean over every input state with CLK low and with CLK high, at tt_025C_1v80. The precharge arc (CLK falling to Y falling) is at ss_100C_1v60 and must finish within 1.0 ns. The margins are the specification's keeper_hold (at least 95% at ff_100C_1v95), evaluate (at most 500 ps at ss_100C_1v60, -40 and 100 C) and, where the cell has a charge-sharing sequence, charge_share (at most 10%). The penalty on the critical arc is 20%. The minimum-supply row is not simulated here; signoff judges it on the drawn cells.
 
@@ -44,41 +44,43 @@ Adding the survivors' delays and leakages gives 32 pairs, of which 21 are not do
 
 The fast cell's critical arc is 99.1 ps, so the penalty allows 118.9 ps.
 
-| variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | worst droop (%) | result |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast | A1_A2 | 99.1 | +0.0% | 458.2 | 548 | 212 | 380 | 100.0 | 125.3 | 4.5 | reference |
-| LLLLHH/LS | A1_A2 | 98.1 | -1.0% | 430.9 | 548 | 213 | 380 | 100.0 | 124.1 | 4.5 | leakier than the chosen |
-| LLLLHH/LH | A1_A2 | 114.3 | +15.3% | 425.4 | 5.62 | 9.51 | 7.57 | 100.0 | 130.3 | 4.5 | leakier than the chosen |
-| LLLLHH/SS | A1_A2 | 99.1 | +0.0% | 458.2 | 548 | 212 | 380 | 100.0 | 125.3 | 4.5 | leakier than the chosen |
-| LLLLHH/SH | A1_A2 | 115.6 | +16.6% | 452.5 | 5.62 | 8.62 | 7.12 | 100.0 | 131.6 | 4.5 | **chosen** |
-| LLLSHH/LS | CLK_A1_A2 | 109.3 | +10.2% | 435.4 | 545 | 213 | 379 | 100.0 | 127.4 | 4.5 | leakier than the chosen |
-| LLLSHH/LH | CLK_A1_A2 | 125.3 | +26.4% | 430.0 | 2.86 | 9.51 | 6.19 | 100.0 | 134.2 | 4.5 | over the penalty |
-| LLLSHH/SS | CLK_A1_A2 | 110.3 | +11.3% | 462.9 | 545 | 212 | 378 | 100.0 | 128.6 | 4.5 | leakier than the chosen |
-| LLLSHH/SH | CLK_A1_A2 | 126.6 | +27.7% | 457.1 | 2.86 | 8.62 | 5.74 | 100.0 | 135.5 | 4.5 | over the penalty |
-| LLSLHH/LS | B1_A2 | 104.5 | +5.4% | 438.8 | 547 | 211 | 379 | 100.0 | 126.9 | 4.5 | leakier than the chosen |
-| LLSLHH/LH | B1_A2 | 120.3 | +21.4% | 433.4 | 5.26 | 8.07 | 6.66 | 100.0 | 133.4 | 4.5 | over the penalty |
-| LLSLHH/SS | B1_A2 | 105.3 | +6.3% | 466.5 | 547 | 210 | 379 | 100.0 | 128.1 | 4.5 | leakier than the chosen |
-| LLSLHH/SH | B1_A2 | 121.5 | +22.6% | 460.7 | 5.26 | 7.17 | 6.21 | 100.0 | 134.7 | 4.5 | over the penalty |
-| LLSSHH/LS | CLK_A1_A2 | 110.5 | +11.5% | 440.0 | 545 | 211 | 378 | 100.0 | 130.2 | 4.5 | leakier than the chosen |
-| LLSSHH/LH | CLK_A1_A2 | 126.6 | +27.8% | 434.6 | 2.83 | 8.07 | 5.45 | 100.0 | 137.3 | 4.5 | over the penalty |
-| LLSSHH/SS | CLK_A1_A2 | 111.5 | +12.5% | 467.7 | 545 | 210 | 378 | 100.0 | 131.4 | 4.5 | leakier than the chosen |
-| LLSSHH/SH | CLK_A1_A2 | 127.9 | +29.1% | 461.9 | 2.83 | 7.17 | 5 | 100.0 | 138.7 | 4.5 | over the penalty |
-| LSSLHH/LS | A2_A1 | 109.8 | +10.8% | 438.4 | 547 | 211 | 379 | 100.0 | 135.1 | 5.6 | leakier than the chosen |
-| LSSLHH/LH | A2_A1 | 126.1 | +27.3% | 433.0 | 5.08 | 7.49 | 6.28 | 100.0 | 142.3 | 5.6 | over the penalty |
-| LSSLHH/SS | A2_A1 | 110.9 | +11.8% | 465.6 | 547 | 210 | 379 | 100.0 | 136.4 | 5.5 | leakier than the chosen |
-| LSSLHH/SH | A2_A1 | 127.5 | +28.6% | 459.9 | 5.08 | 6.59 | 5.83 | 100.0 | 143.8 | 5.6 | over the penalty |
-| LSSSHH/LS | CLK_A1_A2 | 113.9 | +14.9% | 439.6 | 545 | 211 | 378 | 100.0 | 138.5 | 5.6 | leakier than the chosen |
-| LSSSHH/LH | CLK_A1_A2 | 130.2 | +31.4% | 434.1 | 2.82 | 7.49 | 5.15 | 100.0 | 146.2 | 5.6 | over the penalty |
-| LSSSHH/SS | CLK_A1_A2 | 115.0 | +16.0% | 466.8 | 545 | 210 | 377 | 100.0 | 139.9 | 5.5 | leakier than the chosen |
-| LSSSHH/SH | CLK_A1_A2 | 131.6 | +32.8% | 461.0 | 2.82 | 6.59 | 4.7 | 100.0 | 147.9 | 5.6 | over the penalty |
-| SLSSHH/LS | A1_A2 | 113.8 | +14.8% | 449.6 | 545 | 211 | 378 | 100.0 | 145.8 | 5.9 | leakier than the chosen |
-| SLSSHH/LH | A1_A2 | 130.5 | +31.7% | 444.1 | 2.82 | 7.65 | 5.24 | 100.0 | 153.8 | 6.0 | over the penalty |
-| SLSSHH/SS | A1_A2 | 114.8 | +15.9% | 477.3 | 545 | 210 | 377 | 100.0 | 147.2 | 5.9 | leakier than the chosen |
-| SLSSHH/SH | A1_A2 | 131.9 | +33.0% | 471.5 | 2.82 | 6.75 | 4.79 | 100.0 | 155.3 | 5.9 | over the penalty |
-| SSSSHH/LS | CLK_A1_A2 | 116.4 | +17.4% | 444.3 | 545 | 210 | 378 | 100.0 | 152.1 | 5.4 | leakier than the chosen |
-| SSSSHH/LH | CLK_A1_A2 | 133.0 | +34.2% | 438.8 | 2.82 | 7.16 | 4.99 | 100.0 | 160.7 | 5.4 | over the penalty |
-| SSSSHH/SS | CLK_A1_A2 | 117.5 | +18.6% | 471.6 | 545 | 210 | 377 | 100.0 | 153.6 | 5.4 | leakier than the chosen |
-| SSSSHH/SH | CLK_A1_A2 | 134.5 | +35.7% | 465.8 | 2.82 | 6.26 | 4.54 | 100.0 | 162.4 | 5.4 | over the penalty |
+The sleep column is the state with CLK and every data input high, where X is discharged.
+
+| variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | leakage, sleep (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | worst droop (%) | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast | A1_A2 | 99.1 | +0.0% | 458.2 | 548 | 212 | 8.17 | 380 | 100.0 | 125.3 | 4.5 | reference |
+| LLLLHH/LS | A1_A2 | 98.1 | -1.0% | 430.9 | 548 | 213 | 9.61 | 380 | 100.0 | 124.1 | 4.5 | leakier than the chosen |
+| LLLLHH/LH | A1_A2 | 114.3 | +15.3% | 425.4 | 5.62 | 9.51 | 9.61 | 7.57 | 100.0 | 130.3 | 4.5 | leakier than the chosen |
+| LLLLHH/SS | A1_A2 | 99.1 | +0.0% | 458.2 | 548 | 212 | 8.17 | 380 | 100.0 | 125.3 | 4.5 | leakier than the chosen |
+| LLLLHH/SH | A1_A2 | 115.6 | +16.6% | 452.5 | 5.62 | 8.62 | 8.17 | 7.12 | 100.0 | 131.6 | 4.5 | **chosen** |
+| LLLSHH/LS | CLK_A1_A2 | 109.3 | +10.2% | 435.4 | 545 | 213 | 9.61 | 379 | 100.0 | 127.4 | 4.5 | leakier than the chosen |
+| LLLSHH/LH | CLK_A1_A2 | 125.3 | +26.4% | 430.0 | 2.86 | 9.51 | 9.61 | 6.19 | 100.0 | 134.2 | 4.5 | over the penalty |
+| LLLSHH/SS | CLK_A1_A2 | 110.3 | +11.3% | 462.9 | 545 | 212 | 8.17 | 378 | 100.0 | 128.6 | 4.5 | leakier than the chosen |
+| LLLSHH/SH | CLK_A1_A2 | 126.6 | +27.7% | 457.1 | 2.86 | 8.62 | 8.17 | 5.74 | 100.0 | 135.5 | 4.5 | over the penalty |
+| LLSLHH/LS | B1_A2 | 104.5 | +5.4% | 438.8 | 547 | 211 | 9.61 | 379 | 100.0 | 126.9 | 4.5 | leakier than the chosen |
+| LLSLHH/LH | B1_A2 | 120.3 | +21.4% | 433.4 | 5.26 | 8.07 | 9.61 | 6.66 | 100.0 | 133.4 | 4.5 | over the penalty |
+| LLSLHH/SS | B1_A2 | 105.3 | +6.3% | 466.5 | 547 | 210 | 8.17 | 379 | 100.0 | 128.1 | 4.5 | leakier than the chosen |
+| LLSLHH/SH | B1_A2 | 121.5 | +22.6% | 460.7 | 5.26 | 7.17 | 8.17 | 6.21 | 100.0 | 134.7 | 4.5 | over the penalty |
+| LLSSHH/LS | CLK_A1_A2 | 110.5 | +11.5% | 440.0 | 545 | 211 | 9.61 | 378 | 100.0 | 130.2 | 4.5 | leakier than the chosen |
+| LLSSHH/LH | CLK_A1_A2 | 126.6 | +27.8% | 434.6 | 2.83 | 8.07 | 9.61 | 5.45 | 100.0 | 137.3 | 4.5 | over the penalty |
+| LLSSHH/SS | CLK_A1_A2 | 111.5 | +12.5% | 467.7 | 545 | 210 | 8.17 | 378 | 100.0 | 131.4 | 4.5 | leakier than the chosen |
+| LLSSHH/SH | CLK_A1_A2 | 127.9 | +29.1% | 461.9 | 2.83 | 7.17 | 8.17 | 5 | 100.0 | 138.7 | 4.5 | over the penalty |
+| LSSLHH/LS | A2_A1 | 109.8 | +10.8% | 438.4 | 547 | 211 | 9.61 | 379 | 100.0 | 135.1 | 5.6 | leakier than the chosen |
+| LSSLHH/LH | A2_A1 | 126.1 | +27.3% | 433.0 | 5.08 | 7.49 | 9.61 | 6.28 | 100.0 | 142.3 | 5.6 | over the penalty |
+| LSSLHH/SS | A2_A1 | 110.9 | +11.8% | 465.6 | 547 | 210 | 8.17 | 379 | 100.0 | 136.4 | 5.5 | leakier than the chosen |
+| LSSLHH/SH | A2_A1 | 127.5 | +28.6% | 459.9 | 5.08 | 6.59 | 8.17 | 5.83 | 100.0 | 143.8 | 5.6 | over the penalty |
+| LSSSHH/LS | CLK_A1_A2 | 113.9 | +14.9% | 439.6 | 545 | 211 | 9.61 | 378 | 100.0 | 138.5 | 5.6 | leakier than the chosen |
+| LSSSHH/LH | CLK_A1_A2 | 130.2 | +31.4% | 434.1 | 2.82 | 7.49 | 9.61 | 5.15 | 100.0 | 146.2 | 5.6 | over the penalty |
+| LSSSHH/SS | CLK_A1_A2 | 115.0 | +16.0% | 466.8 | 545 | 210 | 8.17 | 377 | 100.0 | 139.9 | 5.5 | leakier than the chosen |
+| LSSSHH/SH | CLK_A1_A2 | 131.6 | +32.8% | 461.0 | 2.82 | 6.59 | 8.17 | 4.7 | 100.0 | 147.9 | 5.6 | over the penalty |
+| SLSSHH/LS | A1_A2 | 113.8 | +14.8% | 449.6 | 545 | 211 | 9.61 | 378 | 100.0 | 145.8 | 5.9 | leakier than the chosen |
+| SLSSHH/LH | A1_A2 | 130.5 | +31.7% | 444.1 | 2.82 | 7.65 | 9.61 | 5.24 | 100.0 | 153.8 | 6.0 | over the penalty |
+| SLSSHH/SS | A1_A2 | 114.8 | +15.9% | 477.3 | 545 | 210 | 8.17 | 377 | 100.0 | 147.2 | 5.9 | leakier than the chosen |
+| SLSSHH/SH | A1_A2 | 131.9 | +33.0% | 471.5 | 2.82 | 6.75 | 8.17 | 4.79 | 100.0 | 155.3 | 5.9 | over the penalty |
+| SSSSHH/LS | CLK_A1_A2 | 116.4 | +17.4% | 444.3 | 545 | 210 | 9.61 | 378 | 100.0 | 152.1 | 5.4 | leakier than the chosen |
+| SSSSHH/LH | CLK_A1_A2 | 133.0 | +34.2% | 438.8 | 2.82 | 7.16 | 9.61 | 4.99 | 100.0 | 160.7 | 5.4 | over the penalty |
+| SSSSHH/SS | CLK_A1_A2 | 117.5 | +18.6% | 471.6 | 545 | 210 | 8.17 | 377 | 100.0 | 153.6 | 5.4 | leakier than the chosen |
+| SSSSHH/SH | CLK_A1_A2 | 134.5 | +35.7% | 465.8 | 2.82 | 6.26 | 8.17 | 4.54 | 100.0 | 162.4 | 5.4 | over the penalty |
 
 ## Choice
 

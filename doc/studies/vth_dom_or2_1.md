@@ -3,7 +3,7 @@
 
 The assigner starts from dom_or2_1_fast, the rule-based fast cell, and splits it into its dynamic stage and its output inverter. Every Vth choice of each part's diffusion groups is simulated at schematic level with the other part fast, with the source and drain geometry that the generator draws for that choice. A variant that breaks a dynamic margin or the precharge bound is rejected before any pruning. The survivors of each part are pruned on delay and leakage, every pair of survivors is simulated again as a whole cell, and the least leaky cell within the penalty becomes dom_or2_1_mixed.
 
-Figures come from `make build/assign/vth_dom_or2_1.md` on inputs with SHA-256 digest `9b17a516ecda2268`, on the netlists that `assign/netlist.tcl` writes from the cell table.
+Figures come from `make build/assign/vth_dom_or2_1.md` on inputs with SHA-256 digest `10640b83aff91cca`, on the netlists that `assign/netlist.tcl` writes from the cell table.
 
 Delays are at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews. Leakage is the mean over every input state with CLK low and with CLK high, at tt_025C_1v80. The precharge arc (CLK falling to Y falling) is at ss_100C_1v60 and must finish within 1.0 ns. The margins are the specification's keeper_hold (at least 95% at ff_100C_1v95), evaluate (at most 500 ps at ss_100C_1v60, -40 and 100 C) and, where the cell has a charge-sharing sequence, charge_share (at most 10%). The penalty on the critical arc is 20%. The minimum-supply row is not simulated here; signoff judges it on the drawn cells.
 
@@ -40,25 +40,27 @@ Adding the survivors' delays and leakages gives 16 pairs, of which 14 are not do
 
 The fast cell's critical arc is 82.1 ps, so the penalty allows 98.6 ps.
 
-| variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|---|
-| fast | A | 82.1 | +0.0% | 400.3 | 548 | 144 | 346 | 100.0 | 87.5 | reference |
-| LLLHH/LS | A | 81.2 | -1.2% | 374.4 | 548 | 145 | 347 | 100.0 | 86.8 | leakier than the chosen |
-| LLLHH/LH | A | 95.1 | +15.8% | 369.2 | 6.18 | 9.94 | 8.06 | 100.0 | 87.6 | leakier than the chosen |
-| LLLHH/SS | A | 82.1 | +0.0% | 400.3 | 548 | 144 | 346 | 100.0 | 87.5 | leakier than the chosen |
-| LLLHH/SH | A | 96.3 | +17.2% | 394.7 | 6.18 | 8.86 | 7.52 | 100.0 | 88.2 | **chosen** |
-| LLSHH/LS | CLK_B | 93.0 | +13.2% | 381.4 | 545 | 145 | 345 | 100.0 | 89.2 | leakier than the chosen |
-| LLSHH/LH | CLK_B | 106.8 | +30.0% | 376.2 | 2.9 | 9.94 | 6.42 | 100.0 | 90.1 | over the penalty |
-| LLSHH/SS | CLK_B | 93.8 | +14.3% | 407.5 | 545 | 144 | 345 | 100.0 | 89.9 | leakier than the chosen |
-| LLSHH/SH | CLK_B | 107.9 | +31.3% | 401.9 | 2.9 | 8.86 | 5.88 | 100.0 | 90.8 | over the penalty |
-| SLSHH/LS | A | 95.9 | +16.8% | 387.8 | 545 | 144 | 345 | 100.0 | 103.7 | leakier than the chosen |
-| SLSHH/LH | A | 110.0 | +34.0% | 382.6 | 2.88 | 8.97 | 5.93 | 100.0 | 104.9 | over the penalty |
-| SLSHH/SS | A | 96.9 | +18.0% | 414.3 | 545 | 143 | 344 | 100.0 | 104.5 | leakier than the chosen |
-| SLSHH/SH | A | 111.2 | +35.4% | 408.7 | 2.88 | 7.89 | 5.39 | 100.0 | 105.6 | over the penalty |
-| SSSHH/LS | A | 95.6 | +16.4% | 385.2 | 545 | 144 | 344 | 100.0 | 102.9 | leakier than the chosen |
-| SSSHH/LH | A | 109.6 | +33.5% | 380.0 | 2.85 | 8.01 | 5.43 | 100.0 | 104.1 | over the penalty |
-| SSSHH/SS | A | 96.5 | +17.5% | 411.1 | 545 | 142 | 344 | 100.0 | 103.7 | leakier than the chosen |
-| SSSHH/SH | A | 110.8 | +34.9% | 405.5 | 2.85 | 6.93 | 4.89 | 100.0 | 104.9 | over the penalty |
+The sleep column is the state with CLK and every data input high, where X is discharged.
+
+| variant | critical arc | delay (ps) | penalty | precharge arc (ps) | leakage, CLK low (pW) | leakage, CLK high (pW) | leakage, sleep (pW) | mean leakage (pW) | keeper hold (%) | evaluate (ps) | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast | A | 82.1 | +0.0% | 400.3 | 548 | 144 | 8.17 | 346 | 100.0 | 87.5 | reference |
+| LLLHH/LS | A | 81.2 | -1.2% | 374.4 | 548 | 145 | 9.61 | 347 | 100.0 | 86.8 | leakier than the chosen |
+| LLLHH/LH | A | 95.1 | +15.8% | 369.2 | 6.18 | 9.94 | 9.61 | 8.06 | 100.0 | 87.6 | leakier than the chosen |
+| LLLHH/SS | A | 82.1 | +0.0% | 400.3 | 548 | 144 | 8.17 | 346 | 100.0 | 87.5 | leakier than the chosen |
+| LLLHH/SH | A | 96.3 | +17.2% | 394.7 | 6.18 | 8.86 | 8.17 | 7.52 | 100.0 | 88.2 | **chosen** |
+| LLSHH/LS | CLK_B | 93.0 | +13.2% | 381.4 | 545 | 145 | 9.61 | 345 | 100.0 | 89.2 | leakier than the chosen |
+| LLSHH/LH | CLK_B | 106.8 | +30.0% | 376.2 | 2.9 | 9.94 | 9.61 | 6.42 | 100.0 | 90.1 | over the penalty |
+| LLSHH/SS | CLK_B | 93.8 | +14.3% | 407.5 | 545 | 144 | 8.17 | 345 | 100.0 | 89.9 | leakier than the chosen |
+| LLSHH/SH | CLK_B | 107.9 | +31.3% | 401.9 | 2.9 | 8.86 | 8.17 | 5.88 | 100.0 | 90.8 | over the penalty |
+| SLSHH/LS | A | 95.9 | +16.8% | 387.8 | 545 | 144 | 9.61 | 345 | 100.0 | 103.7 | leakier than the chosen |
+| SLSHH/LH | A | 110.0 | +34.0% | 382.6 | 2.88 | 8.97 | 9.61 | 5.93 | 100.0 | 104.9 | over the penalty |
+| SLSHH/SS | A | 96.9 | +18.0% | 414.3 | 545 | 143 | 8.17 | 344 | 100.0 | 104.5 | leakier than the chosen |
+| SLSHH/SH | A | 111.2 | +35.4% | 408.7 | 2.88 | 7.89 | 8.17 | 5.39 | 100.0 | 105.6 | over the penalty |
+| SSSHH/LS | A | 95.6 | +16.4% | 385.2 | 545 | 144 | 9.61 | 344 | 100.0 | 102.9 | leakier than the chosen |
+| SSSHH/LH | A | 109.6 | +33.5% | 380.0 | 2.85 | 8.01 | 9.61 | 5.43 | 100.0 | 104.1 | over the penalty |
+| SSSHH/SS | A | 96.5 | +17.5% | 411.1 | 545 | 142 | 8.17 | 344 | 100.0 | 103.7 | leakier than the chosen |
+| SSSHH/SH | A | 110.8 | +34.9% | 405.5 | 2.85 | 6.93 | 8.17 | 4.89 | 100.0 | 104.9 | over the penalty |
 
 ## Choice
 
