@@ -42,7 +42,7 @@ SIZING := $(BENCHES) $(wildcard study/sizing/*.tcl) $(SIZED:%=cells/%.tcl)
 EXTRACTION := $(BENCHES) assign/assign.tcl $(wildcard study/extracted/*.tcl) char/extraction.tcl
 XOR2_RUNS := build/study/xor2/delay/ngspice.txt build/study/xor2/leakage/ngspice.txt
 SLEEP_CELLS := dom_and2_1_fast dom_and2_1_mixed dom_ao21_1_fast dom_ao21_1_mixed dom_or2_1_fast dom_or2_1_mixed xor2_1 xor2_1_mixed inv_1
-SLEEP_OPS := sleep r1 r2 r3 r4 dr42 sleep_ss low
+SLEEP_OPS := sleep r1 r2 r3 r4 dr42 sleep_ss sleep_ff low
 SLEEP := study/sleep/block.tcl study/sleep/params.tcl $(DECKS) char/switch.tcl char/libread.tcl
 SLEEP_SEARCH := $(SLEEP) study/sleep/run.tcl study/sleep/page.tcl gen/diffusion.tcl assign/netlist.tcl
 TB := tb/adder8.tcl tb/adder8_tb.v rtl/adder8.v gen/table.tcl $(wildcard verilog/*.v)

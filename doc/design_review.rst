@@ -270,7 +270,7 @@ The plan for keeperslice was examined before any design work, by reading it and 
      - high
      - Nodesets on every X and every domino Y from a logic evaluation of the vector, and each solved X and Y checked against it.
      - The sleep study's block check, tests/sleep_blockop.test (case logs with an X solved on the other branch fail), and the report's vector runs.
-     - Fixed in the sleep study. Its block operating points (the sleep state at tt and ss, four seeded vectors and this vector at tt, and this vector with CLK low) set nodesets on all 24 X and 24 Y nodes and abstol 1e-15, check every solved X and output, and lie within 2% of the instance sums. The report's vector runs are open. The cells' own leakage states already have this check (DR34).
+     - Fixed in the sleep study. Its block operating points (the sleep state at every corner, four seeded vectors and this vector at tt, and this vector with CLK low) set nodesets on all 24 X and 24 Y nodes and abstol 1e-15, check every solved X and output, and lie within 2% of the instance sums. The report's vector runs are open. The cells' own leakage states already have this check (DR34).
    * - DR43
      - The worst B-rising arc of xor2_1 (A = 0, Y rising) conducts through MP1, a high-Vth pfet gated by the steady A. Making it fast takes the arc from 182.8 to 170.8 ps at tt and from 260.6 to 238.9 ps at ss, so a rule that names only the switching devices measures its bound against a cell that already carries this loss.
      - medium
@@ -328,9 +328,9 @@ The plan for keeperslice was examined before any design work, by reading it and 
    * - DR52
      - The whole-block check covered only the sleep state and four random vectors at tt with CLK high, and not the vector of DR42, ss or CLK low, while the CLK-low mean is half of every cost.
      - low
-     - The check adds the DR42 vector with CLK high and with CLK low at tt, and the sleep state at ss_100C_1v60.
+     - The check adds the DR42 vector with CLK high and with CLK low at tt, and the sleep state at ss_100C_1v60 and ff_100C_1v95.
      - The sleep study's block check and tests/sleep_blockop.test.
-     - Fixed.
+     - Fixed. Every op lies within 0.8% of its sum, the sleep state at ff within 0.01% (17.17 nW).
    * - DR53
      - The floor trial (MKEEP at l = 0.5) cut the floor by 36%, but a lone hvt pfet's drain leakage in the model steps between length bins (the same at l = 0.18 and 0.25, higher at 0.8 and 1.0 than at 0.5), and no keeper margin was run with the weaker keeper.
      - low

@@ -444,7 +444,7 @@ The block sleeps with its clock stopped in the state that the sleep study (``stu
      - over all 2^17 vectors at both clock levels, the state whose leakage lies least above the least state of tt_025C_1v80 and of ff_100C_1v95, taken at the worse of the two
      - one vector must serve a cool and a hot chip
    * - whole-block check
-     - ngspice operating points of the block on the extracted cells, within 2% of the sum: the sleep state at tt_025C_1v80 and ss_100C_1v60, four vectors drawn with a fixed seed and the vector of design review DR42 with CLK high at tt_025C_1v80, and that vector with CLK low
+     - ngspice operating points of the block on the extracted cells, within 2% of the sum: the sleep state at every corner, four vectors drawn with a fixed seed and the vector of design review DR42 with CLK high at tt_025C_1v80, and that vector with CLK low
      - each sets abstol to 1e-15 A and nodesets on every X and every domino Y from a logic evaluation, and every solved X and output must lie within 10% of VDD of its level. Without the nodesets ngspice lands on the wrong branch (design review DR42)
    * - domino floor
      - each device's share of the discharged state at tt_025C_1v80, and a hand sum of the off devices alone within 10% of the cell

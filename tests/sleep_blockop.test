@@ -162,14 +162,22 @@ test sleep-code {the sleep op takes its code from the search's results} -body {
 
 test op-names {the ops are the sleep state, block_vectors random vectors and the extra ops in order} -body {
     list [blockop::names $adder] [outcome {blockop::plan $adder {} r5}]
-} -result {{sleep r1 r2 r3 r4 dr42 sleep_ss low} {no block op r5 (one of sleep, r1, r2, r3, r4, dr42, sleep_ss, low)}}
+} -result {{sleep r1 r2 r3 r4 dr42 sleep_ss sleep_ff low} {no block op r5 (one of sleep, r1, r2, r3, r4, dr42, sleep_ss, sleep_ff, low)}}
+
+test op-names-make {the Makefile runs exactly the ops that the settings name} -body {
+    set text [ks::read_text [file join $root Makefile] Makefile]
+    if {![regexp -line {^SLEEP_OPS := (.*)$} $text -> ops]} {
+        error "the Makefile sets no SLEEP_OPS"
+    }
+    expr {$ops eq [blockop::names $adder]}
+} -result 1
 
 test op-plans {each op has its own code, clock level and corner} -body {
-    lmap name {sleep r1 dr42 sleep_ss low} {
+    lmap name {sleep r1 dr42 sleep_ss sleep_ff low} {
         set plan [blockop::plan $adder [file join $cases sleep_blockop_search.tcl] $name]
         list $name [dict get $plan code] [dict get $plan clock] [dict get $plan corner]
     }
-} -result {{sleep 66047 1 tt_025C_1v80} {r1 68758 1 tt_025C_1v80} {dr42 12362 1 tt_025C_1v80} {sleep_ss 66047 1 ss_100C_1v60} {low 12362 0 tt_025C_1v80}}
+} -result {{sleep 66047 1 tt_025C_1v80} {r1 68758 1 tt_025C_1v80} {dr42 12362 1 tt_025C_1v80} {sleep_ss 66047 1 ss_100C_1v60} {sleep_ff 66047 1 ff_100C_1v95} {low 12362 0 tt_025C_1v80}}
 
 # extra ops
 

@@ -17,6 +17,7 @@ dict create \
     block_extra_ops {
         dr42     {code 12362 clock 1 corner tt_025C_1v80}
         sleep_ss {code sleep clock 1 corner ss_100C_1v60}
+        sleep_ff {code sleep clock 1 corner ff_100C_1v95}
         low      {code 12362 clock 0 corner tt_025C_1v80}
     } \
     cells             {dom_and2_1_fast dom_and2_1_mixed dom_ao21_1_fast dom_ao21_1_mixed dom_or2_1_fast dom_or2_1_mixed xor2_1 xor2_1_mixed inv_1} \
