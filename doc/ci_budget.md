@@ -36,6 +36,18 @@ xor2_1 was redrawn with MP2 high-Vth, xor2_1_mixed was added, and a static cell'
 
 Characterisation now takes 21.6 minutes, over its 13. One first pass of xor2_1 at tt takes 229 s on one core, against 121 s with the domino cells' step rule (a largest step of 2 ps with the fastest slew, where the static rule allows 0.83 ps). That rule moved xor2_1's delays by at most 0.35% and its slews by at most 0.9%, but its supply charge by up to 3.7%, so we have not taken it for static cells.
 
+## At commit 8f1c74e
+
+The sleep study was added. Its own steps are 18 small decks of the cells' leakage states at tt and ff, a search over every vector of the block at both clock levels, the block's operating points and two decks of the domino floor, and its three test files run in the unit tests. The study's rows were timed on cores 2 and 3, after the rest of the build, while a clean clone of 8f1c74e ran its whole CI on cores 0 and 1, and other builds shared the machine for part of that run.
+
+| job | command | time on 2 cores |
+|---|---|---|
+| sleep study, every step after the Liberty files, the extracted netlists and the assigner | `make -j2 build/study/sleep.md` | 40.1 s |
+| its unit tests, on one core | `tclsh tests/sleep.test`, `sleep_blockop.test` and `sleep_floor.test` | 13.1 s |
+| whole CI run, at 8f1c74e | `bash .ci/run` (make test) | 2278 s |
+
+The study takes under a minute of the 4 that the assigner and its studies have. The whole run took 448 s more than the 1830 s of a clean clone of a858654, far more than the study adds. Builds of the study ran beside it on the other cores, so that figure says little about the study itself.
+
 ## Characterisation per cell and corner
 
 Each pass is one ngspice process on one core (`taskset -c 2`), run again from the decks of the clean build at 082a118 above. The first pass simulates the base grid of 7 slews by 7 loads with the midpoint probes, and the second only the points that the refined grid adds, with the leakage states.
