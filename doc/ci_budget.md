@@ -36,17 +36,31 @@ xor2_1 was redrawn with MP2 high-Vth, xor2_1_mixed was added, and a static cell'
 
 Characterisation now takes 21.6 minutes, over its 13. One first pass of xor2_1 at tt takes 229 s on one core, against 121 s with the domino cells' step rule (a largest step of 2 ps with the fastest slew, where the static rule allows 0.83 ps). That rule moved xor2_1's delays by at most 0.35% and its slews by at most 0.9%, but its supply charge by up to 3.7%, so we have not taken it for static cells.
 
-## At commit 8f1c74e
+## At commit 0d07fc9
 
-The sleep study was added. Its own steps are 18 small decks of the cells' leakage states at tt and ff, a search over every vector of the block at both clock levels, the block's operating points and two decks of the domino floor, and its three test files run in the unit tests. The study's rows were timed on cores 2 and 3, after the rest of the build, while a clean clone of 8f1c74e ran its whole CI on cores 0 and 1, and other builds shared the machine for part of that run.
+The sleep study was added. Its own steps are 18 small decks of the cells' leakage states at tt and ff, a search over every vector of the block at both clock levels, the block's operating points and two decks of the domino floor, and its three test files run in the unit tests (13.1 s of them on one core). Every job below was timed on a clean clone of 0d07fc9 pinned to cores 2 and 3, with an empty HOME, one job after the other in the order given, with nothing else running on the machine.
 
 | job | command | time on 2 cores |
 |---|---|---|
-| sleep study, every step after the Liberty files, the extracted netlists and the assigner | `make -j2 build/study/sleep.md` | 40.1 s |
-| its unit tests, on one core | `tclsh tests/sleep.test`, `sleep_blockop.test` and `sleep_floor.test` | 13.1 s |
-| whole CI run, at 8f1c74e | `bash .ci/run` (make test) | 2278 s |
+| build the cells in Magic, site LEF | `make -j2 cells` | 2.7 s |
+| extraction of every cell, with wire resistance | `make -j2 build/extracted/stamp` | 4.9 s |
+| characterisation at three corners, Liberty and Verilog | `make -j2 char` | 1360.0 s |
+| build the three probe layouts | `make -j2 probes` | 1.1 s |
+| Vth assigner, dom_and2_1 | `make -j2 build/assign/dom_and2_1_mixed.tcl` | 10.5 s |
+| Vth assigner, dom_or2_1 | `make -j2 build/assign/dom_or2_1_mixed.tcl` | 12.5 s |
+| Vth assigner, dom_ao21_1 | `make -j2 build/assign/dom_ao21_1_mixed.tcl` | 67.4 s |
+| static Vth assigner, xor2_1 | `make -j2 build/assign/xor2_1_mixed.tcl` | 175.1 s |
+| NAND2 study | `make -j2 build/assign/nand2.md` | 2.7 s |
+| sizing study | `make -j2 build/study/sizing.md` | 11.7 s |
+| extracted dom_ao21_1 beside the schematic level | `make -j2 build/study/extracted/dom_ao21_1/results.tcl` | 2.6 s |
+| sleep study | `make -j2 build/study/sleep.md` | 28.3 s |
+| routed block: OpenROAD flow, GDS stream and figures page | `make -j2 block` | 23.5 s |
+| margin benches under `signoff sim` with the margins page, datasheets and pictures | `make -j2 built` | 274.0 s |
+| unit tests, with signoff's DRC and LVS on the probes and the 2^17-vector testbench | `tclsh tests/all.tcl` | 81.5 s |
+| sign-off, with its six faults, four spec rows and the routed block | `signoff run signoff/keeperslice.toml` | 223.2 s |
+| whole CI run, at 0d07fc9 | `bash .ci/run` (make test) | 2258 s |
 
-The study takes under a minute of the 4 that the assigner and its studies have. The whole run took 448 s more than the 1830 s of a clean clone of a858654, far more than the study adds. Builds of the study ran beside it on the other cores, so that figure says little about the study itself.
+The jobs add up to 2282 s, and the whole run, timed on cores 0 and 1 just before them, took 2258 s, 37.6 minutes of the 60. The assigner and its studies now take 5.2 minutes, over their 4, and 2.9 of those are the static assigner. The sleep study takes 28 s of them. Characterisation takes 22.7 minutes of its 13 and stays the row to watch. A clean clone of a858654 took 1830 s for the whole run, but that run was not broken into jobs, so its difference from this one is not assigned here beyond the study's own 28 s and 13 s.
 
 ## Characterisation per cell and corner
 
