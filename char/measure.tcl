@@ -2,11 +2,13 @@
 
 namespace eval ks {}
 
+# Tcl's double also takes nan and inf, which no figure of ours may be
 proc ks::number {text what} {
-    if {![string is double -strict $text]} {
+    if {![string is double -strict $text] || [catch {expr {double($text)}} value]
+            || $value != $value || abs($value) > 1e300} {
         error "ngspice output: $what is '$text', not a number"
     }
-    return [expr {double($text)}]
+    return $value
 }
 
 # Greatest of a list; an empty list is an error, never a zero

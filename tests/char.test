@@ -7,6 +7,10 @@ set typical [dict get $corners tt_025C_1v80]
 
 # worst pick
 
+test number-not-finite {nan and inf are no figures, though Tcl takes them as doubles} -body {
+    lmap text {nan -nan NaN inf -Inf 1e400 1.5e-15} {outcome {ks::number $text figure}}
+} -result {{ngspice output: figure is 'nan', not a number} {ngspice output: figure is '-nan', not a number} {ngspice output: figure is 'NaN', not a number} {ngspice output: figure is 'inf', not a number} {ngspice output: figure is '-Inf', not a number} {ngspice output: figure is '1e400', not a number} ok}
+
 test worst-first {the greatest value is picked when it comes first} -body {
     ks::worst {0.30 0.10 0.20}
 } -result 0.3

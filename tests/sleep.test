@@ -63,6 +63,10 @@ test least-nan {nan is no value} -body {
     outcome {sleep::least {one nan two 1.0} figure}
 } -result {figure of one is 'nan', not a number}
 
+test least-hex {a hexadecimal figure is no figure of ours} -body {
+    outcome {sleep::least {one 0x10 two 1.0} figure}
+} -result {figure of one is '0x10', not a number}
+
 test least-empty {nothing to pick from fails} -body {
     outcome {sleep::least {} figure}
 } -result {figure: no candidates to pick from}

@@ -104,7 +104,7 @@ test log-garbled {a garbled node line fails} -body {
 
 test log-nan {a node at nan fails} -body {
     outcome {blockop::read_op [file join $cases sleep_blockop_nan.txt]}
-} -match glob -result {*sleep_blockop_nan.txt: *Not a Number}
+} -match glob -result {*sleep_blockop_nan.txt: voltage of y in state op is 'nan', not a number}
 
 test log-truncated {a log that stops inside the node block fails} -body {
     outcome {blockop::read_op [file join $cases sleep_blockop_truncated.txt]}

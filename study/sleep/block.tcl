@@ -481,12 +481,14 @@ proc sleep::histogram_mean {histogram block tables leakage} {
 
 # Pickers
 
+# A number as ngspice, Liberty and our settings write it; Tcl alone would also take nan,
+# inf and hex
 proc sleep::checked {value what} {
-    if {![string is double -strict $value] || $value ne [string trim $value]
-            || [catch {expr {abs($value) < 1e300 && $value == $value}} finite] || !$finite} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
+            || [catch {expr {double($value)}} number] || abs($number) > 1e300} {
         error "$what is '$value', not a number"
     }
-    return $value
+    return $number
 }
 
 # Label of the least value among {label value ...}; of equal values the first listed wins

@@ -326,13 +326,6 @@ proc blockop::write_deck {root name folder} {
 
 # Results
 
-proc blockop::value {text what} {
-    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
-        error "$what is '$text', not a number"
-    }
-    return [expr {double($text)}]
-}
-
 # Code, clock, node voltages and -i(vpwr) of one op's log
 proc blockop::read_op {path} {
     set op [dict create]
@@ -350,7 +343,7 @@ proc blockop::read_op {path} {
                 if {[llength $words] != 2} {
                     error "ngspice output $path: leakage record 'KS [join $words]' is garbled"
                 }
-                dict set op leak [blockop::value [lindex $words 1] "ngspice output $path: block supply current"]
+                dict set op leak [sleep::checked [lindex $words 1] "ngspice output $path: block supply current"]
             }
             nodes {}
             default {
@@ -372,7 +365,7 @@ proc blockop::read_op {path} {
     }
     set nodes [dict create]
     dict for {node text} [dict get $blocks op] {
-        dict set nodes $node [blockop::value $text "ngspice output $path: voltage of $node"]
+        dict set nodes $node [sleep::checked $text "ngspice output $path: voltage of $node"]
     }
     dict set op nodes $nodes
     return $op

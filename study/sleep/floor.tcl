@@ -13,14 +13,6 @@ namespace eval floor {
     variable fields {id igidl igisl isub ibd ibs igs igd igb igcs igcd vgs vds vbs}
 }
 
-# A number as ngspice prints it; Tcl alone would also take nan, inf and hex
-proc floor::number {text what} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
-        error "$what is '$text', not a number"
-    }
-    return [expr {double($text)}]
-}
-
 # Settings and tables
 
 # The floor's own settings, checked: cells, trial, the sum and tie spreads in percent
@@ -33,16 +25,16 @@ proc floor::settings {params} {
         }
     }
     foreach key {hand_sum_percent floor_sum_percent floor_tie_percent} {
-        floor::number [dict get $params $key] "sleep study settings: $key"
+        sleep::checked [dict get $params $key] "sleep study settings: $key"
     }
     set trial [dict get $params floor_trial]
     if {[catch {lsort [dict keys $trial]} keys] || $keys ne {cell device key value}} {
         error "sleep study settings: floor_trial is not a dict of cell, device, key and value"
     }
-    floor::number [dict get $trial value] "sleep study settings: floor_trial value"
+    sleep::checked [dict get $trial value] "sleep study settings: floor_trial value"
     set lengths [dict get $params floor_sweep_l]
     foreach l $lengths {
-        if {!([floor::number $l "sleep study settings: floor_sweep_l"] > 0)} {
+        if {!([sleep::checked $l "sleep study settings: floor_sweep_l"] > 0)} {
             error "sleep study settings: floor_sweep_l holds $l, not a length"
         }
     }
@@ -134,7 +126,7 @@ proc floor::netlist_devices {text path} {
             if {![regexp -nocase "^$key=(\\S+)\$" $word -> value]} {
                 error "$path: no $key in '$line'"
             }
-            lappend entry [floor::number $value "$key of $device in $path"]
+            lappend entry [sleep::checked $value "$key of $device in $path"]
         }
         set device [string toupper $device]
         if {[dict exists $devices $device]} {
@@ -461,7 +453,7 @@ proc floor::read_log {path} {
         if {[dict exists $log $kind $key]} {
             error "ngspice output $path: record $kind [join $key] appears twice"
         }
-        dict set log $kind $key [lmap value $values {floor::number $value "ngspice output $path: a field of $text"}]
+        dict set log $kind $key [lmap value $values {sleep::checked $value "ngspice output $path: a field of $text"}]
     }
     return $log
 }
@@ -547,7 +539,7 @@ proc floor::pick {values tie_percent} {
     }
     set top {}
     dict for {device value} $values {
-        floor::number $value "share of $device"
+        sleep::checked $value "share of $device"
         if {$top eq "" || $value > $top} {
             set top $value
         }
@@ -631,24 +623,6 @@ proc floor::check_hand {cell hand total percent} {
     return $miss
 }
 
-# Liberty leakage (pW) of one state, given as a when-string
-proc floor::liberty_leakage {library cell when} {
-    set unit [ks::attribute $library leakage_power_unit]
-    if {$unit ne "1nW"} {
-        error "Liberty: leakage_power_unit $unit, not 1nW"
-    }
-    set found {}
-    foreach group [ks::children [ks::lib_cell_group $library $cell] leakage_power] {
-        if {[ks::attribute $group when] eq $when} {
-            lappend found [floor::number [ks::attribute $group value] "Liberty leakage of $cell when $when"]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "Liberty: $cell has [llength $found] leakage states when \"$when\", not one"
-    }
-    return [expr {[lindex $found 0] * 1e3}]
-}
-
 # GIDL and total current (pA) of the lone device at each length of the sweep
 proc floor::sweep {log device type lengths} {
     set points {}
@@ -695,8 +669,10 @@ proc floor::collect {setup tt ss library} {
             dict set results trial floor $figures
             continue
         }
-        set when [join [lindex [ks::cell_pins $table] 0] &]
-        set liberty [floor::liberty_leakage $library $cell $when]
+        set inputs [lindex [ks::cell_pins $table] 0]
+        set when [join $inputs &]
+        set liberty [expr {1e3 * [sleep::state_leakage [sleep::liberty_leakage $library [dict create $cell $table]] \
+            $cell [concat {*}[lmap pin $inputs {list $pin 1}]]]}]
         dict set figures liberty [dict create when $when pw $liberty \
             percent [expr {100.0 * ([dict get $figures total_pw] - $liberty) / $liberty}]]
         dict set results cells $cell $figures
@@ -744,7 +720,7 @@ proc floor::collect {setup tt ss library} {
 
 proc floor::results {root tt_log ss_log out} {
     set setup [floor::setup $root]
-    set library [ks::parse_liberty [file join $root build lib keeperslice__[dict get $setup floor_corner name].lib]]
+    set library [file join $root build lib keeperslice__[dict get $setup floor_corner name].lib]
     set results [floor::collect $setup [floor::read_log $tt_log] [floor::read_log $ss_log] $library]
     sleep::write_dict $out study/sleep/floor.tcl $results
 }

@@ -3,7 +3,7 @@
 
 The mixed-Vth library paper (Leakage Optimization Using Transistor-Level Dual Threshold Voltage Cell Library, section 3.1) argues on a 130 nm NAND2 that a transistor on none of the gate's critical timing arcs can take the high Vth without slowing the gate, while the gate leaks less. We repeat that argument on a SKY130 NAND2 drawn from the cell table in study/nand2/nand2.tcl. MN1 is the nfet next to VGND (gate A1) and MN2 the one next to Y (gate A2), and MP1 (gate A1) and MP2 (gate A2) are the pfets. Each of the four devices is a diffusion group of its own, so we simulate all 16 assignments, with the shared diffusion stretched to 0.415 um between MN1 and MN2 and to 0.36 um between MP1 and MP2 wherever their Vth differ.
 
-Figures come from `make build/assign/nand2.md` on inputs with SHA-256 digest `452b5f0c6ba5cdab`, at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews, on schematic-level netlists. The fast NAND2 has nfet_01v8_lvt and pfet_01v8 devices, and raising a device's Vth means nfet_01v8 or pfet_01v8_hvt. The gate delay is the slowest of the four arcs, and leakage is the supply current times VDD, averaged over the four input states.
+Figures come from `make build/assign/nand2.md` on inputs with SHA-256 digest `5d3bb08d4455f81c`, at tt_025C_1v80 with a 5 fF load and 0.1 ns input slews, on schematic-level netlists. The fast NAND2 has nfet_01v8_lvt and pfet_01v8 devices, and raising a device's Vth means nfet_01v8 or pfet_01v8_hvt. The gate delay is the slowest of the four arcs, and leakage is the supply current times VDD, averaged over the four input states.
 
 We count a device as off the worst arc when raising it moves the gate delay by 1% or less. That is the delay penalty on the critical arc that the paper (section 3.2) reports for the earlier transistor-level work it cites.
 

@@ -25,7 +25,7 @@ With these widths every cell meets the specification's keeper_hold and evaluate 
 
 ## Method
 
-Every figure comes from `make build/study/sizing.md` on inputs with SHA-256 digest `020f8452e951d470`. The study has no benches of its own. It writes the Vth assigner's decks with `ks::assign_deck`, takes the assigner's settings, and reads the results with the assigner's own procedures, so its figures are measured the same way as the assigner's. Each cell gets three decks, one at tt_025C_1v80, one at ss_100C_1v60 and one at ff_100C_1v95, and make runs each deck as a target of its own.
+Every figure comes from `make build/study/sizing.md` on inputs with SHA-256 digest `5521ae5fb7c3d9c3`. The study has no benches of its own. It writes the Vth assigner's decks with `ks::assign_deck`, takes the assigner's settings, and reads the results with the assigner's own procedures, so its figures are measured the same way as the assigner's. Each cell gets three decks, one at tt_025C_1v80, one at ss_100C_1v60 and one at ff_100C_1v95, and make runs each deck as a target of its own.
 
 The figures are from schematic-level netlists. `ks::variant_subckt` writes each variant from its cell table with the source and drain areas and perimeters that the generator will draw, but there is no wiring capacitance or resistance, so the extracted cells will be somewhat slower. Each deck includes one corner section of the kit's combined models through `ks::model_lines` and sets the signoff SPICE options (`gmin=1e-15`). One deck holds every variant of one cell side by side at one corner, each variant with its own supplies and load, and each deck has its own folder under `build/study/sizing/` named by cell and run (score, slow or hot).
 

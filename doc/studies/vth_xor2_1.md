@@ -3,7 +3,7 @@
 
 xor2_1 is static, and B comes from a domino output, which rises only in evaluate and falls only in precharge. Its critical arcs are therefore the B-rising arcs, and in sleep B is high. The assigner splits the drawn cell into its parts and simulates every Vth choice of each part's diffusion groups at schematic level with the other part as drawn. Each part is pruned on its worst B-rising arc and its own sleep leakage, every pair of survivors is simulated again as a whole cell, and the least leaky cell within the penalty becomes xor2_1_mixed. Leakages within 0.1% of the least count as a tie, which the cell with the fewest groups changed from the drawn one wins, because a device that is on in every sleep state barely moves the leakage. The diffusion columns of xor2_1 are drawn wide enough for any Vth change, so every variant keeps the drawn placement.
 
-Figures come from `make build/assign/vth_xor2_1.md` on inputs with SHA-256 digest `6c4f6c7272dd8abc`, on the netlists that `assign/netlist.tcl` writes from the cell table.
+Figures come from `make build/assign/vth_xor2_1.md` on inputs with SHA-256 digest `b64427784a87b796`, on the netlists that `assign/netlist.tcl` writes from the cell table.
 
 Delays are from B to Y at 50% with a 5 fF load and a 0.1 ns input slew, at tt_025C_1v80 unless marked ss_100C_1v60. Leakage is in pW at tt_025C_1v80, in the sleep states A=0, B=1 and A=1, B=1, and the mean of the two. The penalty on the worst B-rising arc is 20% over the drawn cell (156.3 ps, so at most 187.5 ps). The minimum-supply row is not simulated here. Signoff judges it on the drawn cells.
 
